@@ -1,0 +1,19 @@
+PYTHON ?= python3
+CONFIG ?= signoff/serlin.toml
+CORNER ?= tt
+BENCHES = gain linearity band noise offset atp power hd3 chain stability
+
+.PHONY: setup test signoff $(BENCHES)
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+# One bench at one corner, e.g. make chain CORNER=ss_cold
+$(BENCHES): setup
+	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -1,0 +1,142 @@
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, middlebrook, phase_margin  # noqa: E402
+
+# LOOPS
+# Each loop is broken at one terminal of one device: the device keeps its own side of the net,
+# the rest of the net keeps the driver, and a series probe joins the two.
+LOOPS = [
+    # name, block, instance path in the top level, device, terminal, net, VCTRL
+    ("converter", "converter", "xdut.xconv", "XM_ERRIN", 1, "SENSE", 0.55),
+    ("overdrive", "generator", "xdut.xgen", "XM_OD", 1, "GATE", 0.55),
+    ("ptat", "bias", "xdut.xbias", "XM_PTAT", 1, "PGATE", 0.55),
+    ("offset_high", "offset_loop", "xdut.xol", "XM_CORP", 1, "VINT", 0.9),
+    ("offset_low", "offset_loop", "xdut.xol", "XM_CORP", 1, "VINT", 0.2),
+]
+
+DECK = """* Serlin loop gain of {name}
+.include header.spice
+.include {netlist}
+.include benches/fixture.sp
+.param probe_v={probe_v} probe_i={probe_i}
+VDD vdd 0 {{vdd}}
+VDDADC vddadc 0 {{vdd}}
+IREF vdd iref 10u
+VCTRL vctrl_drive 0 {vctrl}
+VTEST test 0 0
+VCLK clk 0 {{vdd}}
+VSIG sigp sigm dc 0
+.control
+ac dec 20 10 10g
+let loop_a = v({path}.{net})
+let loop_b = v({path}.{net}_probe)
+let loop_i = i(v.{path}.vprobe)
+wrdata {name}_{kind}.dat loop_a loop_b loop_i
+.endc
+.end
+"""
+
+
+def insert_probe(netlist, block, device, terminal, net):
+    """The netlist with `device`'s terminal cut from `net` inside `block` and a series probe put in the cut."""
+    lines = netlist.split("\n")
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"(?i)\.subckt\s+{re.escape(block)}\s", line)), None)
+    if start is None:
+        raise MeasureError(f"no subcircuit {block}")
+    end = next((index for index in range(start, len(lines)) if re.match(r"(?i)\.ends\b", lines[index])), None)
+    if end is None:
+        raise MeasureError(f"subcircuit {block} has no .ends")
+    found = [index for index in range(start + 1, end) if lines[index].split()[:1] and lines[index].split()[0].lower() == device.lower()]
+    if len(found) != 1:
+        raise MeasureError(f"{block}: device {device} appears {len(found)} times")
+    words = lines[found[0]].split()
+    if terminal + 1 >= len(words) or words[terminal + 1].lower() != net.lower():
+        raise MeasureError(f"{block}: terminal {terminal} of {device} is not on {net}")
+    words[terminal + 1] = f"{net}_probe"
+    lines[found[0]] = " ".join(words)
+    probe = [f"Vprobe {net}_probe {net} dc 0 ac {{probe_v}}", f"Iprobe 0 {net}_probe dc 0 ac {{probe_i}}"]
+    return "\n".join(lines[:end] + probe + lines[end:])
+
+
+def loop_gain(voltage_run, current_run):
+    """Loop gain from the two injections: voltage (a: driver side, b: device side) and current into b."""
+    frequency, side_a, side_b, _ = voltage_run
+    frequency_i, _, _, probe_current = current_run
+    if frequency.shape != frequency_i.shape or not np.allclose(frequency, frequency_i):
+        raise MeasureError("the two injections were not swept alike")
+    voltage_ratio = -side_a / side_b
+    current_ratio = probe_current / (1 - probe_current)
+    return frequency, middlebrook(voltage_ratio, current_ratio)
+
+
+def read_complex(path):
+    """Frequency and three complex vectors from wrdata (real and imaginary columns, scale repeated)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[0] < 2 or table.shape[1] != 9 or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: expected rows of three complex vectors with their scale")
+    frequency = table[:, 0]
+    if not (np.allclose(table[:, 3], frequency) and np.allclose(table[:, 6], frequency)):
+        raise MeasureError(f"{path}: scales disagree")
+    return frequency, table[:, 1] + 1j * table[:, 2], table[:, 4] + 1j * table[:, 5], table[:, 7] + 1j * table[:, 8]
+
+
+def run_loop(folder, netlist_path, name, path, net, vctrl):
+    runs = {}
+    for kind, probe_v, probe_i in (("voltage", 1, 0), ("current", 0, 1)):
+        deck = os.path.join(folder, f"{name}_{kind}.sp")
+        with open(deck, "w") as handle:
+            handle.write(DECK.format(name=name, netlist=netlist_path, probe_v=probe_v, probe_i=probe_i, vctrl=vctrl,
+                                     path=path, net=net.lower(), kind=kind))
+        log = os.path.join(folder, f"{name}_{kind}.log")
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+        text = open(log).read()
+        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", text):
+            raise MeasureError(f"ngspice failed on {deck}; see {log}")
+        runs[kind] = read_complex(os.path.join(folder, f"{name}_{kind}.dat"))
+    frequency, loop = loop_gain(runs["voltage"], runs["current"])
+    return phase_margin(frequency, loop)
+
+
+def worst(margins):
+    """The loop with the smallest phase margin."""
+    if not margins:
+        raise MeasureError("no loop was measured")
+    return min(margins, key=margins.get)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not folder or not netlist or not os.path.isfile(netlist):
+        print("error: SIGNOFF_DIR and SIGNOFF_NETLIST must name the run folder and the cells' netlist", file=sys.stderr)
+        return 1
+    text = open(netlist).read()
+    margins = {}
+    try:
+        for name, block, path, device, terminal, net, vctrl in LOOPS:
+            probed = os.path.join(folder, f"cells_{name}.spice")
+            with open(probed, "w") as handle:
+                handle.write(insert_probe(text, block, device, terminal, net))
+            margins[name] = run_loop(folder, probed, name, path, net, vctrl)
+            print(f"{name}_deg = {margins[name]:.2f}")
+        smallest = worst(margins)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"margin_deg = {margins[smallest]:.2f}")
+    print(f"worst loop: {smallest}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

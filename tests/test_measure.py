@@ -1,0 +1,186 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+# LINE FIT
+
+def test_line_error_known_bump():
+    vctrl = np.arange(10.0)
+    gain = 10 * vctrl
+    gain[4] += 1
+    assert measure.line_error(vctrl, gain) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_line_error_ignores_points_outside_central_span():
+    vctrl = np.arange(10.0)
+    gain = 10 * vctrl
+    gain[0] -= 5
+    gain[9] += 5
+    assert measure.line_error(vctrl, gain) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_line_error_refuses_short_range_and_bad_input():
+    with pytest.raises(MeasureError):
+        measure.line_error([0.2, 0.5, 0.9], [0.0, 10.0, 20.0])
+    with pytest.raises(MeasureError):
+        measure.line_error([0.2, 0.5], [0.0, 60.0, 70.0])
+
+
+def test_read_rows_refuses_garbled_and_missing(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text("0.2 -30.1\n0.3 -20.5\n")
+    assert measure.read_rows(str(good), 2).shape == (2, 2)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0.2 -30.1\n0.3 nope\n")
+    with pytest.raises(MeasureError):
+        measure.read_rows(str(garbled), 2)
+    short = tmp_path / "short.dat"
+    short.write_text("0.2 -30.1\n0.3\n")
+    with pytest.raises(MeasureError):
+        measure.read_rows(str(short), 2)
+    with pytest.raises(MeasureError):
+        measure.read_rows(str(tmp_path / "absent.dat"), 2)
+    empty = tmp_path / "empty.dat"
+    empty.write_text("")
+    with pytest.raises(MeasureError):
+        measure.read_rows(str(empty), 2)
+
+
+# ATP
+
+VCTRL = np.array([0.2, 0.375, 0.55, 0.725, 0.9])
+FRACTION = np.array([0.06, 0.15, 0.3, 0.6, 0.9])
+
+
+def test_atp_error_zero_when_law_matches():
+    atp = 0.1 * FRACTION
+    gain = 60 * np.log10(FRACTION) + 40
+    assert measure.atp_error(VCTRL, atp, gain) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_atp_error_picks_largest_in_both_orders():
+    atp = 0.1 * FRACTION
+    gain = 60 * np.log10(FRACTION) + 40
+    gain[0] += 0.5
+    gain[4] -= 0.3
+    assert measure.atp_error(VCTRL, atp, gain) == pytest.approx(0.5)
+    assert measure.atp_error(VCTRL[::-1], atp[::-1], gain[::-1]) == pytest.approx(0.5)
+    gain[0] -= 0.5
+    gain[4] -= 0.5
+    assert measure.atp_error(VCTRL, atp, gain) == pytest.approx(0.8)
+
+
+def test_atp_error_scale_is_sixty_log():
+    atp = 0.1 * FRACTION
+    gain = 20 * np.log10(FRACTION)
+    expected = 40 * abs(np.log10(FRACTION[0] / FRACTION[2]))
+    assert measure.atp_error(VCTRL, atp, gain) == pytest.approx(expected)
+
+
+def test_atp_error_refuses_missing_middle_and_bad_reading():
+    with pytest.raises(MeasureError):
+        measure.atp_error(VCTRL[[0, 1, 3]], FRACTION[[0, 1, 3]], FRACTION[[0, 1, 3]])
+    atp = 0.1 * FRACTION
+    atp[1] = 0.0
+    with pytest.raises(MeasureError):
+        measure.atp_error(VCTRL, atp, 60 * np.log10(FRACTION))
+
+
+# SPECTRA
+
+def uneven_time(stop, count, seed=7):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time * stop / time[-1]
+
+
+def test_harmonic_dbc_known_answer():
+    frequency = 4.092e6
+    time = uneven_time(12 / frequency, 40000)
+    signal = 0.2 * np.sin(2 * np.pi * frequency * time) + 0.002 * np.sin(3 * 2 * np.pi * frequency * time + 0.4)
+    start = 2 / frequency
+    assert measure.harmonic_dbc(time, signal, frequency, start, 8) == pytest.approx(-40.0, abs=0.05)
+    assert measure.tone_amplitude(time, signal, frequency, start, 8) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_tone_refuses_window_outside_record():
+    frequency = 4.092e6
+    time = np.linspace(0, 4 / frequency, 1000)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(time, np.sin(2 * np.pi * frequency * time), frequency, 0.0, 8)
+
+
+# SETTLING
+
+def test_settle_time_exponential():
+    tau, period = 5e-6, 1 / 4.092e6
+    time = np.linspace(0, 60e-6, 60001)
+    difference = 0.1 * np.exp(-time / tau)
+    common = 0.6 + 0 * time
+    settle = measure.settle_time(time, difference, common, 0.0, 50e-6, 60e-6, period, 0.025, 0.010)
+    assert settle == pytest.approx(tau * math.log(4), abs=period)
+
+
+def test_settle_time_takes_slower_signal_in_both_orders():
+    period = 1 / 4.092e6
+    time = np.linspace(0, 60e-6, 60001)
+    expected = 10e-6 * math.log(4)
+    slow_difference = 0.1 * np.exp(-time / 10e-6)
+    fast_common = 0.6 + 0.02 * np.exp(-time / 2e-6)
+    assert measure.settle_time(time, slow_difference, fast_common, 0.0, 50e-6, 60e-6, period, 0.025, 0.010) == \
+        pytest.approx(expected, abs=period)
+    fast_difference = 0.1 * np.exp(-time / 2e-6)
+    slow_common = 0.6 + 0.04 * np.exp(-time / 10e-6)
+    assert measure.settle_time(time, fast_difference, slow_common, 0.0, 50e-6, 60e-6, period, 0.025, 0.010) == \
+        pytest.approx(expected, abs=period)
+
+
+def test_settle_time_refuses_windows_out_of_order():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, time, time, 0.0, 8e-6, 7e-6, 1e-7, 0.025, 0.010)
+
+
+# LOOPS
+
+def test_middlebrook_recovers_loaded_loop():
+    gain, source, load = 100.0, 1e3 + 200j, 3e3
+    voltage_ratio = gain + source / load
+    current_ratio = (gain + 1) * load / source
+    expected = gain * load / (source + load)
+    assert measure.middlebrook(voltage_ratio, current_ratio) == pytest.approx(expected)
+
+
+def test_phase_margin_integrator_with_pole_at_crossing():
+    frequency = np.logspace(3, 9, 4001)
+    unity = 1e6
+    loop = (unity / (1j * frequency)) / (1 + 1j * frequency / unity)
+    assert measure.phase_margin(frequency, loop) == pytest.approx(51.83, abs=0.1)
+
+
+def test_phase_margin_two_poles():
+    frequency = np.logspace(1, 9, 8001)
+    loop = 1000 / (1 + 1j * frequency / 1e3) / (1 + 1j * frequency / 1e6)
+    crossing = frequency[np.argmin(np.abs(np.abs(loop) - 1))]
+    expected = 180 - math.degrees(math.atan(crossing / 1e3) + math.atan(crossing / 1e6))
+    assert measure.phase_margin(frequency, loop) == pytest.approx(expected, abs=0.2)
+    assert 45 < expected < 55
+
+
+def test_phase_margin_refuses_wrong_sign_and_no_crossing():
+    frequency = np.logspace(3, 9, 601)
+    loop = 1000 / (1 + 1j * frequency / 1e3) / (1 + 1j * frequency / 1e6)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, -loop)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency[:10], loop[:10])
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency[::-1], loop[::-1])

@@ -1,0 +1,67 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import stability  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+NETLIST = """.subckt other a b
+XM1 a b VSS VSS sg13_lv_nmos w=1u l=1u
+.ends other
+.subckt amp VDD VSS IN OUT
+XM1 OUT SENSE VSS VSS sg13_lv_nmos w=2u l=1u
+XM2 SENSE IN VSS VSS sg13_lv_nmos w=2u l=1u
+.ends amp
+"""
+
+
+def test_insert_probe_cuts_one_terminal():
+    probed = stability.insert_probe(NETLIST, "amp", "XM1", 1, "SENSE")
+    assert "XM1 OUT SENSE_probe VSS VSS sg13_lv_nmos w=2u l=1u" in probed
+    assert "XM2 SENSE IN VSS VSS sg13_lv_nmos w=2u l=1u" in probed
+    assert "Vprobe SENSE_probe SENSE dc 0 ac {probe_v}" in probed
+    body = probed.split(".subckt amp")[1]
+    assert body.index("Vprobe") < body.index(".ends amp")
+    assert "XM1 a b VSS VSS" in probed
+
+
+def test_insert_probe_refuses_wrong_net_device_or_block():
+    with pytest.raises(MeasureError):
+        stability.insert_probe(NETLIST, "amp", "XM1", 0, "SENSE")
+    with pytest.raises(MeasureError):
+        stability.insert_probe(NETLIST, "amp", "XM9", 1, "SENSE")
+    with pytest.raises(MeasureError):
+        stability.insert_probe(NETLIST, "missing", "XM1", 1, "SENSE")
+
+
+def test_loop_gain_signs_recover_known_loop():
+    # Driver of Thevenin gain -A and output impedance Zo into a load Zl: the loop gain is A Zl / (Zo + Zl).
+    frequency = np.array([1e3, 1e4])
+    gain, source, load = 50.0, 2e3 + 0j, 1 / (1j * 2 * np.pi * frequency * 1e-12)
+    side_b = 1 / (1 + gain + source / load)
+    side_a = side_b - 1
+    node = 1 / (1 / load + (gain + 1) / source)
+    probe_current = (gain + 1) * node / source
+    voltage_run = (frequency, side_a, side_b, 0 * frequency)
+    current_run = (frequency, 0 * frequency, 0 * frequency, probe_current)
+    _, loop = stability.loop_gain(voltage_run, current_run)
+    assert np.allclose(loop, gain * load / (source + load))
+
+
+def test_worst_picks_smallest_in_both_orders():
+    assert stability.worst({"converter": 62.0, "offset_low": 48.5, "ptat": 80.0}) == "offset_low"
+    assert stability.worst({"ptat": 80.0, "offset_low": 48.5, "converter": 62.0}) == "offset_low"
+    with pytest.raises(MeasureError):
+        stability.worst({})
+
+
+def test_read_complex_refuses_garbled(tmp_path):
+    path = tmp_path / "loop.dat"
+    path.write_text("1e3 1 0 1e3 1 0\n")
+    with pytest.raises(MeasureError):
+        stability.read_complex(str(path))
+    with pytest.raises(MeasureError):
+        stability.read_complex(str(tmp_path / "absent.dat"))
