@@ -17,10 +17,11 @@ foreach vc 0.2 0.375 0.55 0.725 0.9 1.2
   alter vtest dc = $&high
   op
   let reading = v(atp)
+  set reading_volts = "$&reading"
   alter vtest dc = 0
   ac lin 1 4.092meg 4.092meg
   let gain = db(v(voutp) - v(voutn))
-  echo "$vc $&reading $&gain" >> atp.dat
+  echo "$vc $reading_volts $&gain" >> atp.dat
 end
 .endc
 .end

@@ -15,7 +15,7 @@ BSIG sigp sigm v = v(amplitude) * sin(2 * pi * 4.092meg * time)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 60u 0 1n
+tran 2n 60u 0 2n
 let vdiff = v(voutp) - v(voutn)
 let vcm = (v(voutp) + v(voutn)) / 2
 wrdata chain.dat vdiff vcm

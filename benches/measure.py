@@ -231,7 +231,13 @@ def post_chain():
     print(f"settle_us = {settle * 1e6:.3f}")
 
 
-POSTS = {"linearity": post_linearity, "atp": post_atp, "hd3": post_hd3, "chain": post_chain}
+def post_windup():
+    time, difference, common = read_wrdata(os.path.join(folder(), "windup.dat"), ["vdiff", "vcm"])
+    recovery = settle_time(time, difference, common, 350.1e-6, 410e-6, 420e-6, 1 / 4.092e6, 0.025, 0.010)
+    print(f"recovery_us = {recovery * 1e6:.3f}")
+
+
+POSTS = {"linearity": post_linearity, "atp": post_atp, "hd3": post_hd3, "chain": post_chain, "windup": post_windup}
 
 
 def main(arguments):

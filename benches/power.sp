@@ -11,7 +11,7 @@ VSIG sigp sigm dc 0
 .csparam supply = {vdd}
 
 .control
-tran 1n 40u 0 1n
+tran 2n 40u 0 2n
 meas tran supply_a avg i(vdd) from=30u to=40u
 let supply_mw = -supply_a * supply * 1e3
 print supply_mw

@@ -13,9 +13,18 @@ from measure import MeasureError, middlebrook, phase_margin  # noqa: E402
 # the rest of the net keeps the driver, and a series probe joins the two.
 LOOPS = [
     # name, block, instance path in the top level, device, terminal, net, VCTRL
-    ("converter", "converter", "xdut.xconv", "XM_ERRIN", 1, "SENSE", 0.55),
-    ("overdrive", "generator", "xdut.xgen", "XM_OD", 1, "GATE", 0.55),
+    ("converter_vcp_low", "converter", "xdut.xconv", "XRO", 0, "VA", 0.2),
+    ("converter_vcp_high", "converter", "xdut.xconv", "XRO", 0, "VA", 0.9),
+    ("converter_t_low", "converter", "xdut.xconv", "XMF", 1, "VG3", 0.2),
+    ("converter_t_high", "converter", "xdut.xconv", "XMF", 1, "VG3", 0.9),
     ("ptat", "bias", "xdut.xbias", "XM_PTAT", 1, "PGATE", 0.55),
+    ("overdrive", "generator", "xdut.xgen", "XMUNITSQ", 1, "VG0", 0.55),
+    ("control_buffer_low", "generator", "xdut.xgen", "XRSCTRL", 0, "SCTRL", 0.2),
+    ("control_buffer_high", "generator", "xdut.xgen", "XRSCTRL", 0, "SCTRL", 0.9),
+    ("reference_buffer", "generator", "xdut.xgen", "XRSMID", 0, "SMID", 0.55),
+    ("copy_1", "generator", "xdut.xgen", "XCAS1", 1, "KG1", 0.55),
+    ("copy_2", "generator", "xdut.xgen", "XCAS2", 1, "KG2", 0.55),
+    ("divider_common", "divider", "xdut.xdiv", "XMLOOP", 1, "LSHIFT", 0.55),
     ("offset_high", "offset_loop", "xdut.xol", "XM_CORP", 1, "VINT", 0.9),
     ("offset_low", "offset_loop", "xdut.xol", "XM_CORP", 1, "VINT", 0.2),
 ]
@@ -104,6 +113,13 @@ def run_loop(folder, netlist_path, name, path, net, vctrl):
             raise MeasureError(f"ngspice failed on {deck}; see {log}")
         runs[kind] = read_complex(os.path.join(folder, f"{name}_{kind}.dat"))
     frequency, loop = loop_gain(runs["voltage"], runs["current"])
+    return loop_margin(frequency, loop)
+
+
+def loop_margin(frequency, loop):
+    """Phase margin, or None for a loop whose gain stays below unity over the whole sweep."""
+    if np.max(np.abs(loop)) < 1:
+        return None
     return phase_margin(frequency, loop)
 
 
@@ -127,8 +143,12 @@ def main():
             probed = os.path.join(folder, f"cells_{name}.spice")
             with open(probed, "w") as handle:
                 handle.write(insert_probe(text, block, device, terminal, net))
-            margins[name] = run_loop(folder, probed, name, path, net, vctrl)
-            print(f"{name}_deg = {margins[name]:.2f}")
+            margin = run_loop(folder, probed, name, path, net, vctrl)
+            if margin is None:
+                print(f"{name}: loop gain below unity at every frequency")
+                continue
+            margins[name] = margin
+            print(f"{name}_deg = {margin:.2f}")
         smallest = worst(margins)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

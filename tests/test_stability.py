@@ -65,3 +65,12 @@ def test_read_complex_refuses_garbled(tmp_path):
         stability.read_complex(str(path))
     with pytest.raises(MeasureError):
         stability.read_complex(str(tmp_path / "absent.dat"))
+
+
+def test_loop_margin_passes_loops_below_unity_and_measures_others():
+    frequency = np.logspace(1, 9, 801)
+    weak = -0.47 / (1 + 1j * frequency / 1e5)
+    assert stability.loop_margin(frequency, weak) is None
+    unity = 1e6
+    strong = (unity / (1j * frequency)) / (1 + 1j * frequency / unity)
+    assert stability.loop_margin(frequency, strong) == pytest.approx(51.83, abs=0.1)

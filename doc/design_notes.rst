@@ -1,0 +1,96 @@
+Design notes
+============
+
+These notes keep each failure met while the first transistor cut of Serlin was brought up at the
+typical corner, with its cause and the fix. Figures are from the schematic (transistors with kit
+junction areas and estimated wire loads) unless a note says otherwise.
+
+Kit model
+---------
+
+- **Wide fingers.** A single 40 um PMOS finger passed about 1/8 of the current of eight 5 um
+  fingers of the same total width, and NMOS fingers of 12 um to 20 um ran 27 % to 60 % high
+  against split ones. The kit's MOS model is not valid there, so every finger is kept at 10 um or
+  less (``w/ng``).
+- **Drain-voltage sensitivity.** Long NMOS gain about 25 % of current from 0.2 V to 1 V of VDS
+  even at L = 4 um, and weak-inversion units lose 5 % of mirror ratio over 0.2 V. Every mirror
+  whose ratio sets a figure holds its drains alike (cascode or wide upper device).
+
+Bias
+----
+
+- IGEN ran 9.5 % high and VICM 17 % off, because the copies sat at another VDS than their
+  diodes. Wide upper devices now hold the lower drains equal; IGEN is 0.85 % high.
+- The cascode-bias diode (1u/10u) was too weak and left VPC at 0.13 V; 2u/4u fixed it.
+- The PTAT loop stayed disabled with IREF present, because the disable node's pull-down beat the
+  IREF-derived pull-up. The pull-down is now 50 um long and the pull-up 5 uA.
+- IB R_L came out 0.235 V at ss_cold and 0.411 V at ff_hot with L = 1 um in the delta-VGS pair,
+  from DIBL between the diode (0.23 V VDS) and the wide device (0.65 V). L = 4 um gives 0.249 V
+  and 0.399 V.
+
+Control core
+------------
+
+- The generator law was 1.4 dB off because the follower shunt copies saw drain voltages of
+  0.07 V to 0.6 V against 0.4 V to 0.6 V. Cascodes gated by VCTRL and VMID fixed it (0.06 dB).
+- The VCTRL follower went into triode above 0.8 V with a minimum-length level shifter; a narrow
+  0.3u/0.5u device fixed it.
+- The divider was over 40 dB off with its pair A in strong inversion at the pin currents. The
+  translinear pairs now take I/4 copies in weak inversion.
+- Pair B sat in triode (COMMON at 35 mV). Short-channel pair A raised the gate level, and stacked
+  diodes bias the cascodes.
+- DIBL in weak-inversion pair B at unequal drains (0.3 V against 0.75 V) gave a 27 % ratio error;
+  cascodes at equal density fixed it. The IN/4 mirror was 16 % off for the same reason at
+  L = 4 um; 0.5u/8u units fixed it.
+- The clamp drooped above ICLAMP because the minimum-length spill pair had unequal drains; a
+  0.5u/2u pair fixed it.
+- The I1 and I2 input copies sat at 0.34 V and 0.71 V; a matching stack diode evens them.
+- A follower loop had 33 deg of phase margin; its pole capacitor went from 0.6 pF to 2.4 pF.
+
+Stage
+-----
+
+- The output common mode moved 40 mV between f = 1 and f = 0.5, because the VCN-side devices
+  drained to VDD and DIBL at L = 0.5 um moved current away from the loads. The steered-off
+  current now returns through a 1.65 kOhm dump resistor, so every steering drain sits at VCM
+  (12 mV of shift left).
+- Minimum-length steering devices put VCP near 1.14 V through body effect; L = 0.5 um brings it to
+  0.95 V to 1.0 V.
+
+Converter
+---------
+
+- The first converter held only the current split, with its replica drains pinned at VREF. The
+  stage's output conductance depends on f (zero at f = 1, largest near f = 0.5), so the stage's
+  gain fraction fell 0.7 dB to 1.8 dB a stage below ISTEER/IT, about 5 dB over the chain. The
+  replicas are now real half-stages with their own loads and DC pairs, servoed on their output
+  voltage difference against ISTEER times a matched R_L. The gap is 0.17 dB or less at tt.
+- The converter tails ran 24 % high: the ITC diode had 2 um fingers against 4 um in the tails, at
+  another VDS. Equal fingers in strong-inversion 4u/16u units bring the ratio within 0.5 %.
+- Amplifier 1's long NMOS input pair sat in triode under a PMOS diode load of 0.49 V, which left
+  the loop open (-8 dB gap at 0.3 uA); weak-inversion 80 um PMOS loads (0.33 V) fixed it.
+- Amplifier 1 had 3 mV to 4 mV of systematic offset at VCP = 1 V, because long NMOS here have an
+  intrinsic gain of about 40. Level-shift followers and cascodes gated from XB bring it under
+  0.4 mV.
+- The reference current carried 2 % of error from a PMOS source into an NMOS sink at unequal
+  VDS. Matched PMOS injectors at equal drain voltage with cascoded sinks replaced it.
+- The VCP and t loops crossed unity at the same frequency and had 26 deg and 30 deg of margin at
+  4.5 uA. Amplifier 3's tail is now 0.1 uA and amplifier 1's 4 uA (69 deg and more).
+
+Offset loop
+-----------
+
+- The integrator had 3 mV of systematic offset because its NMOS output mirror ran at other VDS on
+  its two sides; wide upper devices leave 0.3 mV to 1 mV.
+- The negative correction range was 34 mV at ss_cold, because the off-side tail lost current at
+  low VDS at full steering. VREF's added drop went to 0.33 V and the tails to 3 x IOL (61 mV).
+- The DC return ran 19 % above the pair's average with its reference at 0.74 V of VDS. A device
+  gated from VREF now holds the reference at the pair's tail voltage (within 2 %).
+- Settling from power-up was slew-limited at 15 us; the OTA current went to 165 nA with added
+  degeneration to keep its gm (11 us).
+
+ADC load
+--------
+
+- The transmission gate's on-resistance came out 2 kOhm with 40 um fingers (see wide fingers
+  above); 5 um fingers give 96 Ohm at tt and 276 Ohm at ss_hot.
