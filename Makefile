@@ -3,7 +3,7 @@ CONFIG ?= signoff/serlin.toml
 CORNER ?= tt
 BENCHES = gain linearity band noise offset atp power hd3 chain stability windup \
 	converter_gap adc_switch offset_range test_mux_open stage_gain bias_currents input_corner \
-	offset_settle generator_law divider_ratio generator_divider
+	offset_settle generator_law divider_ratio generator_divider stage_tails
 
 .PHONY: setup test signoff $(BENCHES)
 

@@ -1,20 +1,23 @@
 .subckt divider VDD VSS I1 I2 IND ICLAMP ISTEER ICOPY
 
 * INPUT MIRRORS
-XPIN1 I1 I1 VDD VDD sg13_lv_pmos w=8u l=2u ng=8              $ four units per side of the 1:4 scale-down
-XPCOPY1 GATE1 I1 VDD VDD sg13_lv_pmos w=2u l=2u ng=2         $ I1/4 keeps pair A in weak inversion
-XPIN2 I2 I2 VDD VDD sg13_lv_pmos w=8u l=2u ng=8              $ matches XPIN1
-XPCOPY2 GATE2 I2 VDD VDD sg13_lv_pmos w=2u l=2u ng=2         $ matches XPCOPY1
+XPIN1 I1 I1 VDD VDD sg13_lv_pmos w=16u l=8u ng=8             $ four units per side of the 1:4 scale-down
+XPCOPY1 GATE1 I1 VDD VDD sg13_lv_pmos w=4u l=8u ng=2         $ I1/4 keeps pair A in weak inversion, 32 um2 for matching
+XPIN2 I2 I2 VDD VDD sg13_lv_pmos w=16u l=8u ng=8             $ matches XPIN1
+XPCOPY2 GATE2 I2 VDD VDD sg13_lv_pmos w=4u l=8u ng=2         $ matches XPCOPY1
 
 * TRANSLINEAR PAIR A
-XNA1 GATE1 GATE1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=8      $ short channel raises VGS so the common node clears VSS
-XNA2 GATE2 GATE2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=8      $ matches XNA1
+* Pair A sits on a diode so that long devices can be used. Their VT offset enters the
+* ratio undivided, and at L = 0.13u the halo VT also follows the 2 nm length spread.
+XNA1 GATE1 GATE1 SOURCEA VSS sg13_lv_nmos w=20u l=4u ng=2    $ 80 um2 for matching, L = 4u keeps VGS above 4 kT/q at ff_hot
+XNA2 GATE2 GATE2 SOURCEA VSS sg13_lv_nmos w=20u l=4u ng=2    $ matches XNA1
+XNSA SOURCEA SOURCEA VSS VSS sg13_lv_nmos w=20u l=2u ng=2    $ lifts pair A so the common node clears VSS
 
 * TRANSLINEAR PAIR B
 * The cascodes take a fixed gate. On a gate that follows I2 the pair B drains fell to
 * within 50 mV of COMMON at ff_hot and the law flattened above 6 uA.
-XNN DRAINN GATE2 COMMON VSS sg13_lv_nmos w=320u l=2u ng=16   $ wide for an inversion coefficient near 0.004
-XNO DRAINO GATE1 COMMON VSS sg13_lv_nmos w=80u l=2u ng=4     $ quarter of XNN, same finger
+XNN DRAINN GATE2 COMMON VSS sg13_lv_nmos w=320u l=2u ng=32   $ wide for an inversion coefficient near 0.004
+XNO DRAINO GATE1 COMMON VSS sg13_lv_nmos w=80u l=2u ng=8     $ quarter of XNN, same finger
 XKN LOOP NCAS DRAINN VSS sg13_lv_nmos w=16u l=1u ng=8        $ cascode, same density as XKO
 XKO OUTREF NCAS DRAINO VSS sg13_lv_nmos w=4u l=1u ng=2       $ holds DRAINO at DRAINN against DIBL
 
@@ -22,20 +25,20 @@ XKO OUTREF NCAS DRAINO VSS sg13_lv_nmos w=4u l=1u ng=2       $ holds DRAINO at D
 * Long NMOS here gain about 15 % of current per volt of VDS in weak inversion, so the IN/4
 * copy is cascoded and its drain held at the VGS of XNINREF. NCAS takes its current from
 * the PCAS branch, because a bias from INPB would hold itself off at power-up.
-XNINCB PCAS IND VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1        $ IN/4 for both cascode biases
+XNINCB PCAS IND VSS VSS sg13_lv_nmos w=1.5u l=24u ng=1       $ IN/4 for both cascode biases
 XPCAS PCAS PCAS VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1        $ narrow, VSG a saturation voltage above the cascodes
 XPNCAS NCAS PCAS VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1       $ matches XPCAS
 XNCAS NCAS NCAS NDIODE VSS sg13_lv_nmos w=2u l=1u ng=1       $ wide, matches XNINCAS
-XNDIODE NDIODE NDIODE VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1  $ matches XNINCOPY, so INC sits at the VGS of XNINREF
+XNDIODE NDIODE NDIODE VSS VSS sg13_lv_nmos w=1.5u l=24u ng=1 $ matches XNINCOPY, so INC sits at the VGS of XNINREF
 
 * COMMON-NODE LOOP
-XNINREF IND IND VSS VSS sg13_lv_nmos w=2u l=8u ng=4          $ four units, long so DIBL does not skew the 1:4
-XNINCOPY INC IND VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1       $ IN/4
+XNINREF IND IND VSS VSS sg13_lv_nmos w=6u l=24u ng=4         $ four units, 36 um2 each for matching and long against DIBL
+XNINCOPY INC IND VSS VSS sg13_lv_nmos w=1.5u l=24u ng=1      $ IN/4
 XNINCAS INPB NCAS INC VSS sg13_lv_nmos w=2u l=1u ng=1        $ cascode
-XPINREF INPB INPB VDD VDD sg13_lv_pmos w=1u l=4u ng=1        $ long for matching at 0.3 uA
-XPINCOPY LOOP INPB VDD VDD sg13_lv_pmos w=1u l=4u ng=1       $ IN/4 into pair B
+XPINREF INPB INPB VDD VDD sg13_lv_pmos w=3u l=12u ng=1       $ 36 um2, near strong inversion at 0.3 uA for matching
+XPINCOPY LOOP INPB VDD VDD sg13_lv_pmos w=3u l=12u ng=1      $ IN/4 into pair B
 XFLOOP VDD LOOP LSHIFT VSS sg13_lv_nmos w=0.3u l=2u ng=1     $ narrow level shift keeps LOOP above DRAINN
-XNLOOP LSHIFT IND VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1      $ IN/4 follower bias
+XNLOOP LSHIFT IND VSS VSS sg13_lv_nmos w=1.5u l=24u ng=1     $ IN/4 follower bias
 XMLOOP COMMON LSHIFT VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1   $ sinks pair B up to the clamp at ff_hot
 XCLOOP LOOP VSS cap_cmim w=20u l=20u                         $ 0.6 pF dominant pole, 75 degrees at tt
 
@@ -50,17 +53,17 @@ XPOUT2 LIMITD OUTREF VDD VDD sg13_lv_pmos w=16u l=4u ng=16   $ matches XPOUT1
 XPOUT2C LIMIT PCAS LIMITD VDD sg13_lv_pmos w=16u l=4u ng=16  $ matches XPOUT1C
 
 * CLAMP
-XNCLREF ICLAMP ICLAMP VSS VSS sg13_lv_nmos w=4u l=4u ng=4    $ long, low output conductance
-XNCL CLAMP ICLAMP VSS VSS sg13_lv_nmos w=4u l=4u ng=4        $ sinks at most ICLAMP
+XNCLREF ICLAMP ICLAMP VSS VSS sg13_lv_nmos w=8u l=8u ng=4    $ long, low output conductance, 64 um2 for matching
+XNCL CLAMP ICLAMP VSS VSS sg13_lv_nmos w=8u l=8u ng=4        $ sinks at most ICLAMP
 XNSPILL CLAMP CLAMP VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1    $ high VT stays off while CLAMP is low
 XNSPILLC LIMIT CLAMP VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1   $ removes the excess from the output branch
 
 * OUTPUT MIRROR
-XNOREF BASE BASE VSS VSS sg13_lv_nmos w=4u l=2u ng=2         $ stacked diode keeps BASE at the output drain voltage
+XNOREF BASE BASE VSS VSS sg13_lv_nmos w=8u l=8u ng=2         $ stacked diode keeps BASE at the output drain voltage
 XNOREFC LIMIT LIMIT BASE VSS sg13_lv_nmos w=4u l=2u ng=2     $ cascode reference
-XNSTEER SOURCES BASE VSS VSS sg13_lv_nmos w=4u l=2u ng=2     $ 1:1
+XNSTEER SOURCES BASE VSS VSS sg13_lv_nmos w=8u l=8u ng=2     $ 1:1
 XNSTEERC ISTEER LIMIT SOURCES VSS sg13_lv_nmos w=4u l=2u ng=2 $ cascode
-XNCOPY SOURCEC BASE VSS VSS sg13_lv_nmos w=4u l=2u ng=2      $ 1:1
+XNCOPY SOURCEC BASE VSS VSS sg13_lv_nmos w=8u l=8u ng=2      $ 1:1
 XNCOPYC ICOPY LIMIT SOURCEC VSS sg13_lv_nmos w=4u l=2u ng=2  $ cascode
 
 * WIRE LOADS

@@ -46,6 +46,41 @@ Control core
   0.5u/2u pair fixed it.
 - The I1 and I2 input copies sat at 0.34 V and 0.71 V; a matching stack diode evens them.
 - A follower loop had 33 deg of phase margin; its pole capacitor went from 0.6 pF to 2.4 pF.
+- The chain's gain folded back below VCTRL 0.23 V at tt (-22.9 dB at 0.2 V, -23.6 dB at
+  0.23 V), and worse at ss_cold, because the NMOS follower put SCTRL one VGS below VCTRL and
+  drove the shunt, its copy and a cascode into triode. At ff_hot the follower's level shift
+  collapsed above 0.7 V and the law never reached the clamp. A unity buffer with NMOS and PMOS
+  input pairs now forces SCTRL to VCTRL, and the cascodes take a fixed bias. The law is monotonic
+  from 0.2 V to VDD at every corner.
+- The first buffer could not pull below its tail node (SMID stuck at 0.41 V); a folded output
+  stage that sums both pairs fixed it.
+- The gate common mode drifted with VCTRL through the standing source's output conductance
+  (L = 2 um), which moved Vov0. The source is now 16 um long with matching return devices.
+- A 50 nA to 100 nA copy error through the cascodes' DIBL bent the law by about 0.2 dB;
+  small amplifiers now hold each copy drain at its shunt drain (law error 0.27 dB to 0.07 dB).
+- With exact tracking the slope rose to 111 dB/V; RV went from 640 um to 710 um of rppd.
+- The buffer's output device sat in triode at ff_hot (loop gain 6, 30 mV of tracking error);
+  a 16u/4u shunt and copy fixed it and cut the mismatch of the law.
+- The buffer had 8 deg to 40 deg of phase margin with 0.5 pF of Miller capacitance alone;
+  1.9 pF with 42 kOhm in series gives 72 deg or more at every corner.
+- The Miller capacitor made a second loop around the buffer, so no single device cut broke the
+  loop; 1 kOhm rppd resistors between SCTRL, SMID and the amplifier gates give the stability
+  bench one cut each.
+- The divider's output ran 8 % high. The IN/4 copy sat at 0.70 V of VDS against 0.37 V for its
+  reference, worth 5.5 % in weak inversion; a cascode from a stacked diode and PMOS cascodes on
+  the output mirror bring it to 1.4 %.
+- The divider flattened near 6 uA at ff_hot because its common-node sink ran out of gate drive
+  and the pair-B cascodes followed I2. A follower drives the sink, and the cascodes sit on a
+  fixed bias.
+- With 10 fixed seeds at tt the divider moved the whole law by 5.1 dB sigma of chain gain at
+  VCTRL 0.55 V, 4.8 dB of it from translinear pair A (8u/0.13u, 3.8 mV of VT sigma a device in
+  weak inversion, plus the halo VT's dependence on the 2 nm length spread). Pair A is now
+  20u/4u on a lifting diode, and the IN/4 path, input mirrors, output mirror and clamp are
+  larger; the divider's own sigma is 0.87 dB. Pair A at 40u/2u or 10u/8u failed at ff_hot, where
+  its VGS fell below 4 kT/q or it left weak inversion. The generator adds 1.7 dB sigma, which
+  moves the law along VCTRL but not the ATP reading against gain.
+- At ss_cold the divider could rest at zero current at power-up, because the cascode bias took
+  its current from a branch that needs that bias. It now comes from the PMOS cascode branch.
 
 Stage
 -----
@@ -56,6 +91,11 @@ Stage
   (12 mV of shift left).
 - Minimum-length steering devices put VCP near 1.14 V through body effect; L = 0.5 um brings it to
   0.95 V to 1.0 V.
+- The tails ran 3.5 % (gm cell) and 11 % (DC pair) above ten times IBIAS, from DIBL in moderate
+  inversion between the diode at 0.35 V and the tails at 0.42 V and 0.59 V; even 8 um long tails
+  stayed 4 % and 8 % high. Every tail and the diode are now self-cascode pairs whose upper device
+  holds the lower drain near 0.15 V (within 1 % at every corner, 1.02 % for the DC pair at
+  ff_hot).
 
 Converter
 ---------
@@ -74,6 +114,15 @@ Converter
   0.4 mV.
 - The reference current carried 2 % of error from a PMOS source into an NMOS sink at unequal
   VDS. Matched PMOS injectors at equal drain voltage with cascoded sinks replaced it.
+- With accurate stage tails the gap rose over f to +0.29 dB at f = 0.2. The gm-cell device's
+  drain conductance (about 0.2 mS with R_s) shunts a share of the signal that depends on the
+  steering pair's total gm, which changes with f. A 10 kOhm rhigh between the replica tail nodes
+  (2/g) copies this, and a replica reference load of 0.885 R_L removes the offset it brings.
+  The gap is now within 0.08 dB at tt.
+- The replicas' mismatch at f = 0.06 was 1.67 dB sigma a stage, led by the replica load
+  resistors and the replica DC pairs, whose signal is only e f VRL. Raising e from 0.5 to 0.8
+  and the replica loads to four times the area gives 0.89 dB. e = 1 was dropped because the
+  finite difference then bends the gap by 0.23 dB.
 - The VCP and t loops crossed unity at the same frequency and had 26 deg and 30 deg of margin at
   4.5 uA. Amplifier 3's tail is now 0.1 uA and amplifier 1's 4 uA (69 deg and more).
 
@@ -88,6 +137,17 @@ Offset loop
   gated from VREF now holds the reference at the pair's tail voltage (within 2 %).
 - Settling from power-up was slew-limited at 15 us; the OTA current went to 165 nA with added
   degeneration to keep its gm (11 us).
+
+Offset loop recovery
+--------------------
+
+The recovery from a long dwell at minimum gain was run outside CI with ``make windup``
+(``signoff sim signoff/serlin.toml windup --corner tt --samples 4``, schematic): VCTRL at 0.9 V,
+0.2 V for 0.3 ms, then 0.9 V again. In four mismatch samples the output offset stayed within
+4.5 mV through the dwell, so the integrator did not reach its bound, and the output settled
+within 25 mV (differential) and 10 mV (common mode) 9.0 us to 13.8 us after the step back. This
+is slightly over the 10 us at which a hold below f = 0.35 would be reconsidered; the time is set
+by the chain's common-mode step, not by wind-up.
 
 ADC load
 --------
