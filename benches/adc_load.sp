@@ -2,7 +2,7 @@
 
 * CLOCK INVERTER
 XMPI CLKB CLK VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2       $ edge near 0.1 ns into the switch gate
-XMNI CLKB CLK VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMNI CLKB CLK VSS VSS sg13_lv_nmos w=4u l=0.13u                $ half the PMOS width
 
 * TRANSMISSION GATE
 * Fingers stay at 5 um, because the kit's MOS model loses most of a PMOS finger's current above 10 um.

@@ -54,12 +54,12 @@ set gain_full_s = "$&gain"
 op
 let it_amps = i(vitc)
 set it_s = "$&it_amps"
-set values = ( 0.06 0.2 0.5 0.9 )
+set values = ( 0.06 0.2 0.5 0.9 0.97 )
 set index = 1
 set worst_s = 0
 set margin_low_s = 1
 set margin_high_s = 1
-foreach tag 0p06 0p2 0p5 0p9
+foreach tag 0p06 0p2 0p5 0p9 0p97
   let steer_amps = $values[$index] * $it_s
   alter isteer dc = $&steer_amps
   repeat 4
@@ -93,7 +93,7 @@ foreach tag 0p06 0p2 0p5 0p9
   let next = $index + 1
   set index = "$&next"
 end
-if $index < 5
+if $index < 6
   echo "error: fraction sweep incomplete"
   quit 1
 end

@@ -116,7 +116,12 @@ Changes made during the first transistor cut
 Open from review
 ----------------
 
-- The converter's mismatch at low f remains large (gap sigma 0.87 dB a stage at f = 0.06), so
-  the mismatch rows at low gain are expected to miss until the replica signal is raised.
-- The corners and crossings are not closed; the generator's VCTRL input range and the converter's
-  headroom at ss_cold and ff_hot are known weak points.
+- S1 is fixed in the design, and the gain and linearity rows hold over 10 fixed seeds, but the
+  converter's own mismatch at small f is still 0.89 dB sigma a stage at f = 0.06 (replica loads,
+  replica pairs, amplifier 1 and the DC-pair tails). Three stages share it and ATP does not see
+  it, so row atp_mismatch misses and stands in the open items.
+- The divider's mismatch moved the law by 5.1 dB sigma before its translinear pair was enlarged
+  (0.87 dB now); the generator adds 1.7 dB, which shifts the law along VCTRL and cancels in the
+  ATP prediction.
+- The corners and crossings are not closed; the converter's headroom at ss_cold and ff_hot is
+  the known weak point (rows replica_gap, atp and clamp_tracking).

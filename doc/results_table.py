@@ -1,0 +1,55 @@
+import csv
+import json
+import os
+import sys
+import tomllib
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
+
+
+def main(values_path, label):
+    with open("signoff/serlin.limits.toml", "rb") as handle:
+        locked = tomllib.load(handle)["spec"]
+    with open("signoff/serlin.toml", "rb") as handle:
+        own = tomllib.load(handle).get("spec", [])
+    with open(os.path.join(os.path.dirname(os.path.dirname(values_path)), "report.json")) as handle:
+        verdicts = {item["name"]: item["status"] for item in json.load(handle)["checks"]["spec"]["items"]}
+    found = {}
+    with open(values_path) as handle:
+        for record in csv.DictReader(handle):
+            found.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["netlist"]))
+    print(f"Figures from {label}. Source: every block as a transistor schematic with kit junction areas and")
+    print("estimated wire loads; no layout is extracted yet. Sampled rows are at tt, over fixed-seed mismatch.")
+    print()
+    print("| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | signoff |")
+    print("|---|---|---|---|---|---|---|---|")
+    for row in locked + own:
+        values = found.get(row["name"])
+        if not values:
+            cells = ["not measured", "", "", ""]
+        elif any("sample" in where for where, _, _ in values):
+            numbers = [value for _, value, _ in values]
+            if row.get("statistic") == "3sigma":
+                text = f"{min(numbers):.3g} to {max(numbers):.3g} (mean +- 3 sigma of {row['samples']})"
+            else:
+                text = f"{min(numbers):.3g} to {max(numbers):.3g} ({len(numbers)} samples)"
+            cells = [text, "", "", ""]
+        else:
+            by_corner = {where: value for where, value, _ in values}
+            cells = [f"{by_corner[corner]:.4g}" if corner in by_corner else "" for corner in CORNERS]
+        print(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {'stretch, printed' if row.get('stretch') else verdicts.get(row['name'], 'not run')} |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: results_table.py VALUES_CSV 'RUN LABEL'")
+    main(sys.argv[1], sys.argv[2])
