@@ -126,6 +126,30 @@ Converter
 - The VCP and t loops crossed unity at the same frequency and had 26 deg and 30 deg of margin at
   4.5 uA. Amplifier 3's tail is now 0.1 uA and amplifier 1's 4 uA (69 deg and more).
 
+Converter at the corners
+------------------------
+
+The gap between a stage's gain fraction and ISTEER/IT still misses the 0.25 dB of row
+replica_gap at ss_cold (0.63 dB), ss_hot (0.42 dB) and ff_hot (0.91 dB), and with it the ATP rows
+at ss_cold and ff_hot. Three attempts are recorded, each run with the converter bench fed by the
+bias block (``signoff sim ... converter_gap --corner C``, schematic):
+
+1. Voltage-mode replicas with their own loads and DC pairs (see above): tt 0.17 dB, corners not
+   yet run.
+2. Accurate stage tails, XRX = 2/g between the replica tails, XRLY = 0.885 R_L and e = 0.8: tt
+   0.074 dB, ss_cold 0.63 dB, ff_hot 0.91 dB (from 1.41 dB and 1.39 dB).
+3. Headroom and drain-voltage variants (replica drains held at VCM, sinks of x12 to x15 that lift
+   both replica drains, XRX removed, e = 0.6): none held at every corner without costing tt, so
+   the converter was left as in attempt 2.
+
+Two causes are known. Above the clamp at ff_hot (f = 0.97) replica A's drain falls to
+VCM - 0.4 f VRL, its steering device enters triode, XRX then carries about 13 uA between the
+replica tails, and amplifiers 1 and 3 rail. Lifting both replica drains by 0.1 f VRL removes this
+jump but shifts the replica common mode and costs 0.07 dB to 0.09 dB at tt. The constant offsets
+at the corners keep their pattern without XRX and at e = 0.6, so they do not come from the trim,
+the finite difference or the mirrors; the gm-cell drain conductance of the 0.13 um input device
+follows the corners differently from the rhigh XRX, and a MOS copy of it is the next step.
+
 Offset loop
 -----------
 
