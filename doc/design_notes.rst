@@ -2,8 +2,10 @@ Design notes
 ============
 
 These notes keep each failure met while the first transistor cut of Serlin was brought up at the
-typical corner, with its cause and the fix. Figures are from the schematic (transistors with kit
-junction areas and estimated wire loads) unless a note says otherwise.
+typical corner, with its cause and the fix. Every figure here comes from the schematic
+(transistors with kit junction areas and estimated wire loads), from block testbenches run one
+corner at a time with ``signoff sim CONFIG BENCH --corner C``, at tt unless a note names another
+corner. The whole-IP figures are in the README, from the CI run named there.
 
 Kit model
 ---------

@@ -23,6 +23,11 @@ def main(values_path, label):
         own = tomllib.load(handle).get("spec", [])
     with open(os.path.join(os.path.dirname(os.path.dirname(values_path)), "report.json")) as handle:
         verdicts = {item["name"]: item["status"] for item in json.load(handle)["checks"]["spec"]["items"]}
+    with open("signoff/pending") as handle:
+        listed = {line.split()[0] for line in handle if line.strip() and not line.startswith("#")}
+    for name, status in verdicts.items():
+        if status == "fail" and f"serlin:spec:{name}" in listed:
+            verdicts[name] = "fail, listed as open"
     found = {}
     with open(values_path) as handle:
         for record in csv.DictReader(handle):

@@ -30,7 +30,7 @@ the run it comes from is named in its first line. Every block is still a schemat
 core is not drawn yet, so no figure comes from an extracted layout, and the Python model is not
 written, so no figure comes from the model.
 
-Figures from `signoff run signoff/serlin.toml` on the circuits of commit ec2ec35 (later commits changed comments, documents and the converter bench's fifth fraction only). Source: every block as a transistor schematic with kit junction areas and
+Figures from the CI run (`.ci/run`, `signoff run signoff/serlin.toml`) of commit 3c2246f on a clean clone. Source: every block as a transistor schematic with kit junction areas and
 estimated wire loads; no layout is extracted yet. Sampled rows are at tt, over fixed-seed mismatch.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | signoff |
@@ -42,7 +42,7 @@ estimated wire loads; no layout is extracted yet. Sampled rows are at tt, over f
 | passband_high | >= 20 | MHz | 41.96 | 31.68 | 36.91 | 68.18 | pass |
 | noise | <= 15 | nV/rtHz | 6.403 | 6.809 | 6.926 | 6.604 | pass |
 | offset | >= -25 and <= 25 | mV | -8.66 to 11.9 (mean +- 3 sigma of 30) |  |  |  | pass |
-| atp | <= 0.75 | dB | 0.3348 | 1.036 | 0.4037 | 0.8765 | fail |
+| atp | <= 0.75 | dB | 0.3348 | 1.036 | 0.4037 | 0.8765 | fail, listed as open |
 | power | <= 3.2 | mW | 2.432 |  |  |  | pass |
 | linearity_typical | <= 0.4 (stretch) | dB | 0.2412 |  |  |  | stretch, printed |
 | hd3_high_gain | <= -40 (stretch) | dBc | -32.02 | -27.54 | -30.6 | -36.77 | stretch, printed |
@@ -51,23 +51,23 @@ estimated wire loads; no layout is extracted yet. Sampled rows are at tt, over f
 | function | >= 48 | dB | 73.8 | 69.64 | 75.78 | 62.4 | pass |
 | startup | <= 40 | us | 12.01 | 7.355 | 10.43 | 5.774 | pass |
 | stability | >= 45 | deg | 67.86 | 70.04 | 71.89 | 63.34 | pass |
-| model | <= 0.5 | dB | not measured |  |  |  | fail |
-| clamp_tracking | <= 0.75 | dB | 0.3348 | 1.036 | 0.4037 | 2.459 | fail |
-| replica_gap | <= 0.25 | dB | 0.07392 | 0.6336 | 0.4225 | 0.9124 | fail |
+| model | <= 0.5 | dB | not measured |  |  |  | fail, listed as open |
+| clamp_tracking | <= 0.75 | dB | 0.3348 | 1.036 | 0.4037 | 2.459 | fail, listed as open |
+| replica_gap | <= 0.25 | dB | 0.07392 | 0.6336 | 0.4225 | 0.9124 | fail, listed as open |
 | adc_switch | <= 1000 | Ohm | 95.85 | 139.2 | 275.9 | 67.46 | pass |
 | correction_range | >= 40 | mV | 87.19 | 60.84 | 87.66 | 78.28 | pass |
 | steer_fraction_high | >= 0.5 |  | 0.8555 | 0.8732 | 0.8862 | 0.9008 | pass |
 | test_open | <= 1 | mV | 0.0002795 | 3.304e-05 | 0.00138 | 0.004968 | pass |
 | gain_high_mismatch | >= 27 | dB | 37.1 to 38.9 (10 samples) |  |  |  | pass |
 | gain_low_mismatch | <= -21 | dB | -37.4 to -32.4 (10 samples) |  |  |  | pass |
-| atp_mismatch | <= 0.75 | dB | 0.389 to 3.02 (10 samples) |  |  |  | fail |
+| atp_mismatch | <= 0.75 | dB | 0.389 to 3.02 (10 samples) |  |  |  | fail, listed as open |
 | linearity_mismatch | <= 1 | dB | 0.229 to 0.664 (10 samples) |  |  |  | pass |
 
 The misses are listed with their figures in `signoff/pending`. In short, the converter's gap
 between the stages' gain fraction and ISTEER/IT grows at ss_cold, ss_hot and ff_hot, which moves
 the ATP prediction at ss_cold and ff_hot, and its mismatch at small f is common to the three
-stages, which ATP does not see. The gain law and its figures at every corner are shown in
-`doc/gain_law.png`.
+stages, which ATP does not see. The gain law and the ATP prediction error at every corner are plotted in
+`doc/gain_law.png`, which `make plots` regenerates with `doc/plot_gain_law.py` from the last whole run.
 
 ## Tools
 
