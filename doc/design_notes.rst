@@ -78,7 +78,9 @@ Control core
   VCTRL 0.55 V, 4.8 dB of it from translinear pair A (8u/0.13u, 3.8 mV of VT sigma a device in
   weak inversion, plus the halo VT's dependence on the 2 nm length spread). Pair A is now
   20u/4u on a lifting diode, and the IN/4 path, input mirrors, output mirror and clamp are
-  larger; the divider's own sigma is 0.87 dB. Pair A at 40u/2u or 10u/8u failed at ff_hot, where
+  larger; the divider's own sigma is 0.87 dB. Pair A at 80u/1u left GATE near 0.1 V and COMMON
+  near 0.05 V, so the common-node sink had no headroom; a lifting diode fixed it. Pair A at 40u/2u
+  or 10u/8u failed at ff_hot, where
   its VGS fell below 4 kT/q or it left weak inversion. The generator adds 1.7 dB sigma, which
   moves the law along VCTRL but not the ATP reading against gain.
 - At ss_cold the divider could rest at zero current at power-up, because the cascode bias took
@@ -124,7 +126,9 @@ Converter
 - The replicas' mismatch at f = 0.06 was 1.67 dB sigma a stage, led by the replica load
   resistors and the replica DC pairs, whose signal is only e f VRL. Raising e from 0.5 to 0.8
   and the replica loads to four times the area gives 0.89 dB. e = 1 was dropped because the
-  finite difference then bends the gap by 0.23 dB.
+  finite difference then bends the gap by 0.23 dB. DC-pair tails built from 8u/32u units ran
+  15 % high against the 4u/16u diode, and amplifier 1 at four times the area lost phase margin
+  (58 deg at 2.5 uA), so both were dropped.
 - The VCP and t loops crossed unity at the same frequency and had 26 deg and 30 deg of margin at
   4.5 uA. Amplifier 3's tail is now 0.1 uA and amplifier 1's 4 uA (69 deg and more).
 
@@ -180,3 +184,16 @@ ADC load
 
 - The transmission gate's on-resistance came out 2 kOhm with 40 um fingers (see wide fingers
   above); 5 um fingers give 96 Ohm at tt and 276 Ohm at ss_hot.
+
+Testbenches
+-----------
+
+- The ATP bench lost its reading between analyses, because ngspice keeps vectors in the plot of
+  the analysis that made them. Each reading is now kept in a shell variable before the next
+  analysis.
+- A failed ``meas`` keeps its old value in ngspice, so block benches preset and check each
+  measure and quit with an error when it fails.
+- The TEST-open figure (a few uV, printed in mV) was refused as lacking its unit prefix; the
+  bench now declares it as printed.
+- An early offset-loop bench had two bias instances sharing one IREF source, which halved every
+  bias current; each instance now has its own source.
