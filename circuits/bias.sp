@@ -50,8 +50,8 @@ XMOL COL PGATE VDD VDD sg13_lv_pmos w=2u l=4u m=40         $ IB/10
 XMOLC IOL VPC COL VDD sg13_lv_pmos w=2u l=0.5u m=40            $ cascode, short for headroom
 XMTC CTC PGATE VDD VDD sg13_lv_pmos w=2u l=4u m=20         $ IT = IB/20
 XMTCC ITC VPC CTC VDD sg13_lv_pmos w=2u l=0.5u m=20            $ cascode, short for headroom
-XMND CND PGATE VDD VDD sg13_lv_pmos w=2u l=4u m=5          $ IN = IT/4
-XMNDC IND VPC CND VDD sg13_lv_pmos w=2u l=0.5u m=5             $ cascode, short for headroom
+XMND CND PGATE VDD VDD sg13_lv_pmos w=2u l=4u m=6          $ IN = 0.3 IT
+XMNDC IND VPC CND VDD sg13_lv_pmos w=2u l=0.5u m=6             $ cascode, short for headroom
 XMCL CCL PGATE VDD VDD sg13_lv_pmos w=2u l=4u m=18         $ clamp, 0.9 IT
 XMCLC ICLAMP VPC CCL VDD sg13_lv_pmos w=2u l=0.5u m=18         $ cascode, short for headroom
 

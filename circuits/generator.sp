@@ -68,7 +68,7 @@ XCMID FMID ZMID cap_cmim w=36u l=36u                         $ matches XCCTRL
 XRZMID ZMID SMID VSS rppd w=1u l=160u                        $ matches XRZCTRL
 
 * VOLTAGE TO CURRENT
-XRV SCTRL SMID VSS rppd w=1u l=710u                          $ 182 kOhm sets k = 0.95 per volt with ROV and RG
+XRV SCTRL SMID VSS rppd w=1u l=613u                          $ 157 kOhm sets k = 1.1 per volt with ROV and RG
 
 * GATE NETWORK
 XPG1 G1 PBIAS VDD VDD sg13_lv_pmos w=2u l=2u ng=1            $ one unit, equals the ROV current
