@@ -5,7 +5,7 @@ BENCHES = gain linearity band noise offset atp power hd3 chain stability windup 
 	converter_gap adc_switch offset_range test_mux_open stage_gain bias_currents input_corner \
 	offset_settle generator_law divider_ratio generator_divider stage_tails
 
-.PHONY: setup test signoff plots $(BENCHES)
+.PHONY: setup test signoff plots layout $(BENCHES)
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -13,8 +13,19 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
+
+# Control-core layouts from their scripts
+LAYOUTS = build/gds/generator.gds build/gds/divider.gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(PYTHON) layout/$*.py $@
 
 # One bench at one corner, e.g. make chain CORNER=ss_cold
 $(BENCHES): setup
