@@ -3,9 +3,9 @@ CONFIG ?= signoff/serlin.toml
 CORNER ?= tt
 BENCHES = gain linearity band noise offset atp power hd3 chain stability windup \
 	converter_gap adc_switch offset_range test_mux_open stage_gain bias_currents input_corner \
-	offset_settle generator_law divider_ratio generator_divider stage_tails
+	offset_settle generator_law divider_ratio generator_divider stage_tails control_startup
 
-.PHONY: setup test signoff plots layout $(BENCHES)
+.PHONY: setup test signoff plots layout crossings $(BENCHES)
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -35,3 +35,18 @@ $(BENCHES): setup
 plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plot_gain_law.py build/signoff/serlin/spec "$(LABEL)" doc/gain_law.png
+
+# Each block's shortest bench and the whole-chain rows at the crossings of the specification's
+# ranges, outside CI: slow and cold at 1.32 V, fast and hot at 1.08 V, passives against transistors
+CROSSINGS = ss_cold_hv,ff_hot_lv,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
+CROSSING_BENCHES = bias_currents generator_law divider_ratio generator_divider converter_gap \
+	stage_gain offset_range test_mux_open input_corner adc_switch control_startup gain atp band noise
+
+crossings: setup layout
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+			> build/crossings/$$bench.txt 2>&1; status=$$?; \
+		cat build/crossings/$$bench.txt; [ $$status -eq 0 ] || exit 1; \
+	done
+	$(PYTHON) doc/crossings_table.py build/crossings doc/crossings.rst

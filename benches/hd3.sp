@@ -5,9 +5,11 @@ VDDADC vddadc 0 {vdd}
 IREF vdd iref 10u
 VCTRL vctrl_drive 0 0.9
 VTEST test 0 0
-VCLK clk 0 pulse(0 {vdd} 0 0.2n 0.2n 30.35n 61.095n)
+* The ADC switch is held in track. Clocked at four times the IF, its sampling image at
+* fclk - fin = 3 fin would fall in the third-harmonic bin of the window.
+VCLK clk 0 {vdd}
 VSIG sigp sigm dc 0 ac 1 sin(0 1m 4.092meg)
-.option method=gear reltol=1e-4
+.option method=gear
 
 .control
 set wr_singlescale

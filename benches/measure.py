@@ -35,13 +35,38 @@ def read_rows(path, columns):
     return np.array(rows)
 
 
+def read_named(path, names):
+    """Values of a file of `name value` lines, each of `names` exactly once and nothing else."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2 or words[0] not in names or words[0] in values:
+                raise MeasureError(f"{path}:{number}: unexpected line {line.strip()!r}")
+            try:
+                value = float(words[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: non-finite value in {line.strip()!r}")
+            values[words[0]] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as handle:
         header = handle.readline().split()
-    if len(header) != len(names) + 1:
+    if len(header) != len(names) + 1 or [word.lower() for word in header[1:]] != [name.lower() for name in names]:
         raise MeasureError(f"{path}: header {header} does not hold the scale and {names}")
     table = np.loadtxt(path, skiprows=1, ndmin=2) if os.path.getsize(path) else None
     if table is None or table.shape[0] < 2 or table.shape[1] != len(header):
@@ -133,8 +158,28 @@ def running_mean(time, signal, period, step):
     return grid[width - 1:], means
 
 
-def settle_time(time, difference, common, start, final_from, final_to, period, difference_tol, common_tol):
-    """Time after `start` from which the one-period means of both signals stay within tolerance of final."""
+def remaining_drift(ends, means, horizon):
+    """How far a mean may still move after a window, from the slopes of the window's two halves.
+
+    The decay time comes from the ratio of the two slopes and is taken as `horizon` where the slopes
+    do not fall (a ramp or a turn), so only tails slower than `horizon` can go unseen."""
+    half = ends.size // 2
+    if half < 2:
+        raise MeasureError("final window holds too few averaged points")
+    early = np.polyfit(ends[:half], means[:half], 1)[0]
+    late = np.polyfit(ends[half:], means[half:], 1)[0]
+    spacing = ends[half:].mean() - ends[:half].mean()
+    decay = horizon
+    if early * late > 0 and abs(late) < abs(early):
+        decay = min(horizon, spacing / math.log(early / late))
+    return abs(late) * decay
+
+
+def settle_time(time, difference, common, start, final_from, final_to, period, difference_tol, common_tol, horizon):
+    """Time after `start` from which the one-period means of both signals stay within tolerance of final.
+
+    The final window counts as final only if neither mean can still move by half its tolerance,
+    judged by remaining_drift with tails up to `horizon`; a slow tail is an error, not a settled output."""
     time = np.asarray(time, dtype=float)
     if not time[0] <= start < final_from < final_to <= time[-1] * (1 + 1e-9):
         raise MeasureError("settling windows are not inside the record in order")
@@ -144,6 +189,10 @@ def settle_time(time, difference, common, start, final_from, final_to, period, d
     final = (ends >= final_from) & (ends <= final_to)
     if final.sum() < 2:
         raise MeasureError("final window holds no averaged points")
+    for name, means, tolerance in (("difference", difference_mean, difference_tol), ("common mode", common_mean, common_tol)):
+        drift = remaining_drift(ends[final], means[final], horizon)
+        if drift > tolerance / 2:
+            raise MeasureError(f"{name} still drifts in the final window, by up to {drift * 1e3:.3g} mV")
     away = (np.abs(difference_mean - difference_mean[final].mean()) > difference_tol) | \
            (np.abs(common_mean - common_mean[final].mean()) > common_tol)
     away &= (ends >= start) & (ends <= final_to)
@@ -191,19 +240,55 @@ def folder():
     return path
 
 
+FALSE_OPERATING_POINT = ("source stepping failed", "transient op started")
+
+
+def check_log(path=None):
+    """Refuse a run whose operating point fell back to a transient one, which can sit at a false state."""
+    path = path or os.path.join(folder(), "run.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no ngspice log")
+    text = open(path, errors="replace").read().lower()
+    if "ngspice" not in text and "circuit:" not in text:
+        raise MeasureError(f"{path}: not an ngspice log")
+    for phrase in FALSE_OPERATING_POINT:
+        if phrase in text:
+            raise MeasureError(f"{path}: '{phrase}', so the operating point may be a false state")
+
+
+def post_operating_point():
+    check_log()
+
+
 def post_linearity():
+    check_log()
     rows = read_rows(os.path.join(folder(), "linearity.dat"), 2)
     print(f"error_db = {line_error(rows[:, 0], rows[:, 1]):.4f}")
 
 
+ATP_POINTS = (0.2, 0.375, 0.55, 0.725, 0.9)
+ATP_CLAMP_POINT = 1.2
+
+
+def atp_figures(rows):
+    """ATP prediction error at the five law points, and with the point above the clamp added."""
+    expected = sorted(ATP_POINTS + (ATP_CLAMP_POINT,))
+    if rows.shape[0] != len(expected) or not np.allclose(np.sort(rows[:, 0]), expected, atol=1e-6):
+        raise MeasureError(f"ATP points {rows[:, 0].tolist()} are not exactly {expected}")
+    law = rows[rows[:, 0] < ATP_CLAMP_POINT - 1e-6]
+    return {"error_db": atp_error(law[:, 0], law[:, 1], law[:, 2]),
+            "clamp_error_db": atp_error(rows[:, 0], rows[:, 1], rows[:, 2])}
+
+
 def post_atp():
-    rows = read_rows(os.path.join(folder(), "atp.dat"), 3)
-    law = rows[rows[:, 0] <= 0.9 + 1e-9]
-    print(f"error_db = {atp_error(law[:, 0], law[:, 1], law[:, 2]):.4f}")
-    print(f"clamp_error_db = {atp_error(rows[:, 0], rows[:, 1], rows[:, 2]):.4f}")
+    check_log()
+    figures = atp_figures(read_rows(os.path.join(folder(), "atp.dat"), 3))
+    print(f"error_db = {figures['error_db']:.4f}")
+    print(f"clamp_error_db = {figures['clamp_error_db']:.4f}")
 
 
 def post_hd3():
+    check_log()
     results = {}
     for name in ("high_gain", "low_gain"):
         time, difference = read_wrdata(os.path.join(folder(), f"hd3_{name}.dat"), ["vout"])
@@ -214,30 +299,86 @@ def post_hd3():
         print(f"{name}_out_mvpp = {2000 * amplitude:.1f}")
 
 
+CHAIN_TIMES = ("ramp_end", "high_from", "high_to", "low_from", "low_to", "high_in", "low_in")
+IF_HZ = 4.092e6
+STARTUP_LIMIT_S = 40e-6
+
+
+def chain_figures(timing, time, difference, common):
+    """Tone gains at VCTRL 0.9 V and 0.2 V, their span and the start-up time, from the chain record."""
+    period = 1 / IF_HZ
+    cycles_high = int((timing["high_to"] - timing["high_from"]) * IF_HZ + 1e-6)
+    cycles_low = int((timing["low_to"] - timing["low_from"]) * IF_HZ + 1e-6)
+    gain_high = tone_amplitude(time, difference, IF_HZ, timing["high_from"], cycles_high) / timing["high_in"]
+    gain_low = tone_amplitude(time, difference, IF_HZ, timing["low_from"], cycles_low) / timing["low_in"]
+    settle = settle_time(time, difference, common, timing["ramp_end"], timing["high_from"], timing["high_to"],
+                         period, 0.025, 0.010, STARTUP_LIMIT_S)
+    return {"high_db": 20 * np.log10(gain_high), "low_db": 20 * np.log10(gain_low),
+            "span_db": 20 * np.log10(gain_high / gain_low), "settle_us": settle * 1e6}
+
+
 def post_chain():
-    timing = read_rows(os.path.join(folder(), "chain_timing.dat"), 2)
-    values = dict(zip(("ramp_end", "high_from", "high_to", "low_from", "low_to", "high_in", "low_in"), timing[:, 1]))
+    check_log()
+    timing = read_named(os.path.join(folder(), "chain_timing.dat"), CHAIN_TIMES)
     time, difference, common = read_wrdata(os.path.join(folder(), "chain.dat"), ["vdiff", "vcm"])
-    frequency, period = 4.092e6, 1 / 4.092e6
-    cycles_high = int((values["high_to"] - values["high_from"]) * frequency)
-    cycles_low = int((values["low_to"] - values["low_from"]) * frequency)
-    gain_high = tone_amplitude(time, difference, frequency, values["high_from"], cycles_high) / values["high_in"]
-    gain_low = tone_amplitude(time, difference, frequency, values["low_from"], cycles_low) / values["low_in"]
-    settle = settle_time(time, difference, common, values["ramp_end"], values["high_from"], values["high_to"],
-                         period, 0.025, 0.010)
-    print(f"high_db = {20 * np.log10(gain_high):.3f}")
-    print(f"low_db = {20 * np.log10(gain_low):.3f}")
-    print(f"span_db = {20 * np.log10(gain_high / gain_low):.3f}")
-    print(f"settle_us = {settle * 1e6:.3f}")
+    figures = chain_figures(timing, time, difference, common)
+    for name in ("high_db", "low_db", "span_db", "settle_us"):
+        print(f"{name} = {figures[name]:.3f}")
 
 
 def post_windup():
     time, difference, common = read_wrdata(os.path.join(folder(), "windup.dat"), ["vdiff", "vcm"])
-    recovery = settle_time(time, difference, common, 350.1e-6, 410e-6, 420e-6, 1 / 4.092e6, 0.025, 0.010)
+    recovery = settle_time(time, difference, common, 350.1e-6, 410e-6, 420e-6, 1 / IF_HZ, 0.025, 0.010, STARTUP_LIMIT_S)
     print(f"recovery_us = {recovery * 1e6:.3f}")
 
 
-POSTS = {"linearity": post_linearity, "atp": post_atp, "hd3": post_hd3, "chain": post_chain, "windup": post_windup}
+STARTUP_SCENARIOS = ("ref", "slow", "late", "dwell")
+
+
+def read_scenarios(path, names, columns):
+    """Rows of `name value...` with each of `names` exactly once and `columns` positive numbers."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != columns + 1 or words[0] not in names or words[0] in rows:
+                raise MeasureError(f"{path}:{number}: unexpected line {line.strip()!r}")
+            try:
+                values = [float(word) for word in words[1:]]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            if not all(math.isfinite(value) and value > 0 for value in values):
+                raise MeasureError(f"{path}:{number}: a value is not a positive number")
+            rows[words[0]] = np.array(values)
+    missing = [name for name in names if name not in rows]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return rows
+
+
+def startup_figures(rows):
+    """Largest deviation in percent of each scenario's currents from the reference scenario's."""
+    reference = rows["ref"]
+    figures = {}
+    for name, values in rows.items():
+        if name != "ref":
+            figures[f"{name}_pct"] = float(100 * np.max(np.abs(values / reference - 1)))
+    figures["error_pct"] = max(figures.values())
+    return figures
+
+
+def post_control_startup():
+    check_log()
+    rows = read_scenarios(os.path.join(folder(), "control_startup.dat"), STARTUP_SCENARIOS, 3)
+    for name, value in startup_figures(rows).items():
+        print(f"{name} = {value:.4f}")
+
+
+POSTS = {"control_startup": post_control_startup, "operating_point": post_operating_point, "linearity": post_linearity, "atp": post_atp, "hd3": post_hd3, "chain": post_chain, "windup": post_windup}
 
 
 def main(arguments):

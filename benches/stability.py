@@ -6,27 +6,32 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, middlebrook, phase_margin  # noqa: E402
+from measure import MeasureError, check_log, middlebrook, phase_margin  # noqa: E402
 
 # LOOPS
+# The control buffer's input pairs hand over near this VCTRL.
+HANDOVER_V = 0.55
+
 # Each loop is broken at one terminal of one device: the device keeps its own side of the net,
 # the rest of the net keeps the driver, and a series probe joins the two.
 LOOPS = [
-    # name, block, instance path in the top level, device, terminal, net, VCTRL
-    ("converter_vcp_low", "converter", "xdut.xconv", "XRO", 0, "VA", 0.2),
-    ("converter_vcp_high", "converter", "xdut.xconv", "XRO", 0, "VA", 0.9),
-    ("converter_t_low", "converter", "xdut.xconv", "XMF", 1, "VG3", 0.2),
-    ("converter_t_high", "converter", "xdut.xconv", "XMF", 1, "VG3", 0.9),
-    ("ptat", "bias", "xdut.xbias", "XM_PTAT", 1, "PGATE", 0.55),
-    ("overdrive", "generator", "xdut.xgen", "XMUNITSQ", 1, "VG0", 0.55),
-    ("control_buffer_low", "generator", "xdut.xgen", "XRSCTRL", 0, "SCTRL", 0.2),
-    ("control_buffer_high", "generator", "xdut.xgen", "XRSCTRL", 0, "SCTRL", 0.9),
-    ("reference_buffer", "generator", "xdut.xgen", "XRSMID", 0, "SMID", 0.55),
-    ("copy_1", "generator", "xdut.xgen", "XCAS1", 1, "KG1", 0.55),
-    ("copy_2", "generator", "xdut.xgen", "XCAS2", 1, "KG2", 0.55),
-    ("divider_common", "divider", "xdut.xdiv", "XMLOOP", 1, "LSHIFT", 0.55),
-    ("offset_high", "offset_loop", "xdut.xol", "XM_CORP", 1, "VINT", 0.9),
-    ("offset_low", "offset_loop", "xdut.xol", "XM_CORP", 1, "VINT", 0.2),
+    # name, block, instance path in the top level, device, terminal, net, VCTRL, sign, bound
+    # A negative loop must reach the bound in gain at low frequency; a positive loop must stay below it.
+    ("converter_vcp_low", "converter", "xdut.xconv", "XRO", 0, "VA", 0.2, "negative", 100),
+    ("converter_vcp_high", "converter", "xdut.xconv", "XRO", 0, "VA", 0.9, "negative", 100),
+    ("converter_t_low", "converter", "xdut.xconv", "XMF", 1, "VG3", 0.2, "negative", 10),
+    ("converter_t_high", "converter", "xdut.xconv", "XMF", 1, "VG3", 0.9, "negative", 10),
+    ("ptat", "bias", "xdut.xbias", "XM_PTAT", 1, "PGATE", 0.55, "negative", 50),
+    ("overdrive", "generator", "xdut.xgen", "XMUNITSQ", 1, "VG0", 0.55, "positive", 1),
+    ("control_buffer_low", "generator", "xdut.xgen", "XRSCTRL", 0, "SCTRL", 0.2, "negative", 100),
+    ("control_buffer_handover", "generator", "xdut.xgen", "XRSCTRL", 0, "SCTRL", HANDOVER_V, "negative", 100),
+    ("control_buffer_high", "generator", "xdut.xgen", "XRSCTRL", 0, "SCTRL", 0.9, "negative", 100),
+    ("reference_buffer", "generator", "xdut.xgen", "XRSMID", 0, "SMID", 0.55, "negative", 100),
+    ("copy_1", "generator", "xdut.xgen", "XCAS1", 1, "KG1", 0.55, "negative", 20),
+    ("copy_2", "generator", "xdut.xgen", "XCAS2", 1, "KG2", 0.55, "negative", 20),
+    ("divider_common", "divider", "xdut.xdiv", "XMLOOP", 1, "LSHIFT", 0.55, "negative", 100),
+    ("offset_high", "offset_loop", "xdut.xol", "XM_CORP", 1, "VINT", 0.9, "negative", 100),
+    ("offset_low", "offset_loop", "xdut.xol", "XM_CORP", 1, "VINT", 0.2, "negative", 1),
 ]
 
 DECK = """* Serlin loop gain of {name}
@@ -111,16 +116,35 @@ def run_loop(folder, netlist_path, name, path, net, vctrl):
         text = open(log).read()
         if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", text):
             raise MeasureError(f"ngspice failed on {deck}; see {log}")
+        check_log(log)
         runs[kind] = read_complex(os.path.join(folder, f"{name}_{kind}.dat"))
-    frequency, loop = loop_gain(runs["voltage"], runs["current"])
-    return loop_margin(frequency, loop)
+    return loop_gain(runs["voltage"], runs["current"])
 
 
-def loop_margin(frequency, loop):
-    """Phase margin, or None for a loop whose gain stays below unity over the whole sweep."""
-    if np.max(np.abs(loop)) < 1:
-        return None
-    return phase_margin(frequency, loop)
+def judge_loop(name, frequency, loop, sign, bound):
+    """Figures of one loop from its return ratio (positive at low frequency in a negative loop).
+
+    The gain around the loop is printed with its sign, so a negative loop prints a negative gain.
+    A negative loop short of `bound` in gain, a positive loop at or above it, or a loop of the wrong
+    sign is an error. Returns the phase margin of a negative loop, or None for a positive one."""
+    around = -loop[0]
+    figures = {f"{name}_loop_gain": float(np.sign(around.real) * abs(around))}
+    if sign == "negative":
+        if around.real >= 0:
+            raise MeasureError(f"{name}: gain around the loop {around:.3g} at the lowest frequency is not negative")
+        if abs(around) < bound:
+            raise MeasureError(f"{name}: gain around the loop {abs(around):.3g} is short of {bound}")
+        figures[f"{name}_deg"] = phase_margin(frequency, loop)
+    elif sign == "positive":
+        peak = float(np.max(np.abs(loop)))
+        if around.real <= 0:
+            raise MeasureError(f"{name}: gain around the loop {around:.3g} at the lowest frequency is not positive")
+        if peak >= bound:
+            raise MeasureError(f"{name}: positive loop reaches {peak:.3g}, at or above {bound}")
+        figures[f"{name}_margin_db"] = float(20 * np.log10(bound / peak))
+    else:
+        raise MeasureError(f"{name}: unknown sign {sign!r}")
+    return figures
 
 
 def worst(margins):
@@ -139,16 +163,16 @@ def main():
     text = open(netlist).read()
     margins = {}
     try:
-        for name, block, path, device, terminal, net, vctrl in LOOPS:
+        for name, block, path, device, terminal, net, vctrl, sign, bound in LOOPS:
             probed = os.path.join(folder, f"cells_{name}.spice")
             with open(probed, "w") as handle:
                 handle.write(insert_probe(text, block, device, terminal, net))
-            margin = run_loop(folder, probed, name, path, net, vctrl)
-            if margin is None:
-                print(f"{name}: loop gain below unity at every frequency")
-                continue
-            margins[name] = margin
-            print(f"{name}_deg = {margin:.2f}")
+            frequency, loop = run_loop(folder, probed, name, path, net, vctrl)
+            figures = judge_loop(name, frequency, loop, sign, bound)
+            for figure, value in figures.items():
+                print(f"{figure} = {value:.4g}")
+            if f"{name}_deg" in figures:
+                margins[name] = figures[f"{name}_deg"]
         smallest = worst(margins)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

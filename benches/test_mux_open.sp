@@ -28,15 +28,23 @@ let atp_low_mv = 1e3*v(atp)
 echo "atp_low_mv = $&atp_low_mv"
 
 * TEST HIGH
+* The copy is swept over the steered range f = 0.045 to 0.9, whose top puts about 0.5 V on ATP
+* at every corner, because IT and R_ATP are both rhigh-based.
 alter vtest dc = {vdd}
+alter vreplica dc = 0.1
+op
+let top_amps = 0.5*(-i(vreplica))/0.1
+set top_s = "$&top_amps"
 set ratios = ( )
-foreach amps 0.22e-6 0.3e-6 1.0e-6 2.5e-6 4.5e-6 5.4e-6
-  alter icopy dc = $amps
+foreach fraction 0.05 0.12 0.3 0.55 0.8 1.0
+  let amps = $fraction*$top_s
+  set amps_s = "$&amps"
+  alter icopy dc = $amps_s
   op
   let volts = v(atp)
   alter vreplica dc = $&volts
   op
-  let ratio = v(atp)*(-i(vreplica))/(v(atp)*$amps)
+  let ratio = v(atp)*(-i(vreplica))/(v(atp)*$amps_s)
   set ratios = ( $ratios $&ratio )
 end
 compose ratio_all values $ratios
@@ -47,10 +55,12 @@ end
 let copy_ratio_low = ratio_all[0]
 let copy_ratio_high = ratio_all[5]
 let copy_error_pct = 100*vecmax(abs(ratio_all - 1))
+let copy_spread_db = 60*log10(vecmax(ratio_all)/vecmin(ratio_all))
 echo "copy_ratio_low = $&copy_ratio_low"
 echo "copy_ratio_high = $&copy_ratio_high"
 echo "copy_error_pct = $&copy_error_pct"
+echo "copy_spread_db = $&copy_spread_db"
 let supply_ua = -1e6*i(vdd)
-echo "supply_ua_5p4 = $&supply_ua"
+echo "supply_ua_top = $&supply_ua"
 .endc
 .end

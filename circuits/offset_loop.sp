@@ -5,7 +5,7 @@ XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=5u l=2u m=4         $ 2.5 uA a unit, low 
 
 * INTEGRATOR INPUT PAIR
 XMTO TAIL IBIAS VSS VSS sg13_lv_nmos w=1u l=8u             $ 165 nA, sets the slew rate
-XRD1 S1 TAIL VSS rhigh w=0.5u l=400u                       $ 1.2 MOhm a side, sets gm with XMTO
+XRD1 S1 TAIL VSS rhigh w=0.5u l=400u                       $ 1.30 MOhm a side, sets gm with XMTO
 XRD2 S2 TAIL VSS rhigh w=0.5u l=400u                           $ matches XRD1
 XMI1 DA SENN S1 VSS sg13_lv_nmos w=4u l=10u                $ 40 um2 for the residual offset
 XMI2 DB SENP S2 VSS sg13_lv_nmos w=4u l=10u                    $ matches XMI1

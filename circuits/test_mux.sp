@@ -1,11 +1,11 @@
 .subckt test_mux VDD VSS ICOPY TEST ATP
 
 * CASCODED COPY
-XPREF DROPREF BIAS VDD VDD sg13_lv_pmos w=8u l=2u ng=2        $ VSG near 0.55 V at 4.5 uA keeps ICOPY above 0.6 V
-XPREFC BIAS ICOPY DROPREF VDD sg13_lv_pmos w=32u l=0.5u ng=8  $ low VSG leaves XPREF in saturation
+XPREF DROPREF BIAS VDD VDD sg13_lv_pmos w=32u l=8u ng=4       $ 256 um2, so the copy's VT offset moves the ATP ratio by under 0.1 %
+XPREFC BIAS ICOPY DROPREF VDD sg13_lv_pmos w=80u l=0.5u ng=8  $ 40 times the density of XPREF, VSG low enough to leave it saturated
 XRBIAS BIAS ICOPY VSS rhigh w=1u l=7u                         $ 10.5 kOhm gate offset for the cascode
-XPOUT DROPOUT BIAS VDD VDD sg13_lv_pmos w=8u l=2u ng=2        $ matches XPREF
-XPOUTC ROUTE ICOPY DROPOUT VDD sg13_lv_pmos w=32u l=0.5u ng=8 $ matches XPREFC
+XPOUT DROPOUT BIAS VDD VDD sg13_lv_pmos w=32u l=8u ng=4       $ matches XPREF
+XPOUTC ROUTE ICOPY DROPOUT VDD sg13_lv_pmos w=80u l=0.5u ng=8 $ matches XPREFC
 
 * ROUTING
 XNPASS ROUTE TESTH ATP VSS sg13_lv_nmos w=2u l=0.13u ng=1     $ minimum length, a few kOhm is enough

@@ -125,7 +125,7 @@ def test_settle_time_exponential():
     time = np.linspace(0, 60e-6, 60001)
     difference = 0.1 * np.exp(-time / tau)
     common = 0.6 + 0 * time
-    settle = measure.settle_time(time, difference, common, 0.0, 50e-6, 60e-6, period, 0.025, 0.010)
+    settle = measure.settle_time(time, difference, common, 0.0, 50e-6, 60e-6, period, 0.025, 0.010, 40e-6)
     assert settle == pytest.approx(tau * math.log(4), abs=period)
 
 
@@ -135,18 +135,54 @@ def test_settle_time_takes_slower_signal_in_both_orders():
     expected = 10e-6 * math.log(4)
     slow_difference = 0.1 * np.exp(-time / 10e-6)
     fast_common = 0.6 + 0.02 * np.exp(-time / 2e-6)
-    assert measure.settle_time(time, slow_difference, fast_common, 0.0, 50e-6, 60e-6, period, 0.025, 0.010) == \
+    assert measure.settle_time(time, slow_difference, fast_common, 0.0, 50e-6, 60e-6, period, 0.025, 0.010, 40e-6) == \
         pytest.approx(expected, abs=period)
     fast_difference = 0.1 * np.exp(-time / 2e-6)
     slow_common = 0.6 + 0.04 * np.exp(-time / 10e-6)
-    assert measure.settle_time(time, fast_difference, slow_common, 0.0, 50e-6, 60e-6, period, 0.025, 0.010) == \
+    assert measure.settle_time(time, fast_difference, slow_common, 0.0, 50e-6, 60e-6, period, 0.025, 0.010, 40e-6) == \
         pytest.approx(expected, abs=period)
+
+
+def test_settle_time_refuses_slow_tail():
+    # A 100 mV tail of 40 us is 23 mV from final at 21 us, so a plain tolerance test calls it settled there.
+    period = 1 / 4.092e6
+    time = np.linspace(0, 34e-6, 34001)
+    difference = 0.1 * np.exp(-time / 40e-6)
+    common = 0.6 + 0 * time
+    with pytest.raises(MeasureError, match="drifts"):
+        measure.settle_time(time, difference, common, 1e-6, 20e-6, 24e-6, period, 0.025, 0.010, 40e-6)
+    with pytest.raises(MeasureError, match="drifts"):
+        measure.settle_time(time, common - 0.6, 0.6 + 0.02 * np.exp(-time / 40e-6), 1e-6, 20e-6, 24e-6,
+                            period, 0.025, 0.010, 40e-6)
+
+
+def test_remaining_drift_known_answers():
+    ends = np.linspace(20e-6, 24e-6, 401)
+    fast = 0.05 * np.exp(-(ends - 20e-6) / 3e-6)
+    late_centre = 23e-6
+    assert measure.remaining_drift(ends, fast, 40e-6) == pytest.approx(0.05 * math.exp(-3 / 3), rel=0.05)
+    ramp = 0.4e3 * ends
+    assert measure.remaining_drift(ends, ramp, 40e-6) == pytest.approx(0.4e3 * 40e-6, rel=1e-6)
+    assert measure.remaining_drift(ends, -ramp, 40e-6) == pytest.approx(0.4e3 * 40e-6, rel=1e-6)
+    assert measure.remaining_drift(ends, 0 * ends + 0.3, 40e-6) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(MeasureError):
+        measure.remaining_drift(ends[:3], fast[:3], 40e-6)
+    assert late_centre == pytest.approx(ends[200:].mean(), rel=1e-3)
+
+
+def test_settle_time_accepts_fast_recovery_in_final_window():
+    period = 1 / 4.092e6
+    time = np.linspace(0, 34e-6, 34001)
+    difference = -0.03 * np.exp(-np.maximum(time - 12e-6, 0) / 2.5e-6) * (time > 8e-6)
+    common = 0.6 + 0 * time
+    settle = measure.settle_time(time, difference, common, 1e-6, 20e-6, 24e-6, period, 0.025, 0.010, 40e-6)
+    assert settle == pytest.approx(12e-6 + 2.5e-6 * math.log(0.03 / 0.025) - 1e-6, abs=period)
 
 
 def test_settle_time_refuses_windows_out_of_order():
     time = np.linspace(0, 10e-6, 1001)
     with pytest.raises(MeasureError):
-        measure.settle_time(time, time, time, 0.0, 8e-6, 7e-6, 1e-7, 0.025, 0.010)
+        measure.settle_time(time, time, time, 0.0, 8e-6, 7e-6, 1e-7, 0.025, 0.010, 40e-6)
 
 
 # LOOPS
@@ -184,3 +220,106 @@ def test_phase_margin_refuses_wrong_sign_and_no_crossing():
         measure.phase_margin(frequency[:10], loop[:10])
     with pytest.raises(MeasureError):
         measure.phase_margin(frequency[::-1], loop[::-1])
+
+
+# POST SCRIPTS
+
+def test_check_log_refuses_transient_operating_point(tmp_path):
+    good = tmp_path / "good.log"
+    good.write_text("Circuit: * bench\nNote: Starting dynamic gmin stepping\nNo. of Data Rows : 1\n")
+    measure.check_log(str(good))
+    bad = tmp_path / "bad.log"
+    bad.write_text("Circuit: * bench\nWarning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(MeasureError):
+        measure.check_log(str(bad))
+    with pytest.raises(MeasureError):
+        measure.check_log(str(tmp_path / "absent.log"))
+    empty = tmp_path / "empty.log"
+    empty.write_text("")
+    with pytest.raises(MeasureError):
+        measure.check_log(str(empty))
+
+
+def test_read_named_refuses_missing_repeated_and_garbled(tmp_path):
+    path = tmp_path / "timing.dat"
+    path.write_text("ramp_end 1e-6\nhigh_from 2e-05\n")
+    assert measure.read_named(str(path), ("ramp_end", "high_from")) == {"ramp_end": 1e-6, "high_from": 2e-5}
+    with pytest.raises(MeasureError):
+        measure.read_named(str(path), ("ramp_end", "high_from", "high_to"))
+    path.write_text("ramp_end 1e-6\nramp_end 2e-6\nhigh_from 2e-05\n")
+    with pytest.raises(MeasureError):
+        measure.read_named(str(path), ("ramp_end", "high_from"))
+    path.write_text("ramp_end 1e-6\nhigh_from soon\n")
+    with pytest.raises(MeasureError):
+        measure.read_named(str(path), ("ramp_end", "high_from"))
+
+
+def test_read_wrdata_checks_column_names(tmp_path):
+    path = tmp_path / "chain.dat"
+    path.write_text("time vdiff vcm\n0 0.1 0.6\n1e-9 0.2 0.6\n")
+    time, difference, common = measure.read_wrdata(str(path), ["vdiff", "vcm"])
+    assert difference[1] == 0.2 and common[0] == 0.6
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(str(path), ["vcm", "vdiff"])
+
+
+TIMING = {"ramp_end": 1e-6, "high_from": 20e-6, "high_to": 24e-6, "low_from": 30e-6, "low_to": 34e-6,
+          "high_in": 1e-3, "low_in": 50e-3}
+
+
+def chain_record(gain_high, gain_low, step_at=24e-6):
+    time = np.linspace(0, 34e-6, 68001)
+    amplitude = np.where(time < step_at, TIMING["high_in"] * gain_high, TIMING["low_in"] * gain_low)
+    difference = amplitude * np.sin(2 * np.pi * 4.092e6 * time)
+    common = 0.85 + 0.05 * np.exp(-time / 2e-6)
+    return time, difference, common
+
+
+def test_chain_figures_known_gains_in_both_orders():
+    figures = measure.chain_figures(TIMING, *chain_record(100.0, 0.1))
+    assert figures["high_db"] == pytest.approx(40.0, abs=0.01)
+    assert figures["low_db"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["span_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(2 * math.log(5) - 1, abs=0.3)
+    swapped = measure.chain_figures(TIMING, *chain_record(0.1, 100.0))
+    assert swapped["span_db"] == pytest.approx(-60.0, abs=0.01)
+
+
+def test_atp_figures_need_every_point():
+    points = np.array([0.2, 0.375, 0.55, 0.725, 0.9, 1.2])
+    fraction = np.array([0.06, 0.15, 0.3, 0.6, 0.9, 0.9])
+    rows = np.column_stack((points, 0.1 * fraction, 60 * np.log10(fraction)))
+    rows[5, 2] += 0.9
+    figures = measure.atp_figures(rows)
+    assert figures["error_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["clamp_error_db"] == pytest.approx(0.9)
+    assert measure.atp_figures(rows[::-1])["clamp_error_db"] == pytest.approx(0.9)
+    with pytest.raises(MeasureError):
+        measure.atp_figures(rows[[0, 1, 2, 4, 5]])
+    with pytest.raises(MeasureError):
+        measure.atp_figures(rows[:5])
+
+
+def test_startup_figures_pick_worst_in_both_orders(tmp_path):
+    path = tmp_path / "startup.dat"
+    path.write_text("ref 1e-4 5e-6 2e-6\nslow 1.01e-4 5e-6 2e-6\nlate 1e-4 4.85e-6 2e-6\ndwell 1e-4 5e-6 2.02e-6\n")
+    figures = measure.startup_figures(measure.read_scenarios(str(path), measure.STARTUP_SCENARIOS, 3))
+    assert figures["slow_pct"] == pytest.approx(1.0)
+    assert figures["late_pct"] == pytest.approx(3.0)
+    assert figures["error_pct"] == pytest.approx(3.0)
+    path.write_text("dwell 1e-4 5e-6 2.02e-6\nlate 1e-4 5.15e-6 2e-6\nslow 1.01e-4 5e-6 2e-6\nref 1e-4 5e-6 2e-6\n")
+    figures = measure.startup_figures(measure.read_scenarios(str(path), measure.STARTUP_SCENARIOS, 3))
+    assert figures["error_pct"] == pytest.approx(3.0)
+
+
+def test_read_scenarios_refuses_missing_and_garbled(tmp_path):
+    path = tmp_path / "startup.dat"
+    path.write_text("ref 1e-4 5e-6 2e-6\nslow 1.01e-4 5e-6 2e-6\nlate 1e-4 4.85e-6 2e-6\n")
+    with pytest.raises(MeasureError):
+        measure.read_scenarios(str(path), measure.STARTUP_SCENARIOS, 3)
+    path.write_text("ref 1e-4 5e-6 2e-6\nslow 1.01e-4 5e-6\nlate 1e-4 4.85e-6 2e-6\ndwell 1e-4 5e-6 2e-6\n")
+    with pytest.raises(MeasureError):
+        measure.read_scenarios(str(path), measure.STARTUP_SCENARIOS, 3)
+    path.write_text("ref 1e-4 5e-6 2e-6\nslow 1.01e-4 5e-6 -2e-6\nlate 1e-4 4.85e-6 2e-6\ndwell 1e-4 5e-6 2e-6\n")
+    with pytest.raises(MeasureError):
+        measure.read_scenarios(str(path), measure.STARTUP_SCENARIOS, 3)

@@ -67,10 +67,40 @@ def test_read_complex_refuses_garbled(tmp_path):
         stability.read_complex(str(tmp_path / "absent.dat"))
 
 
-def test_loop_margin_passes_loops_below_unity_and_measures_others():
-    frequency = np.logspace(1, 9, 801)
-    weak = -0.47 / (1 + 1j * frequency / 1e5)
-    assert stability.loop_margin(frequency, weak) is None
-    unity = 1e6
-    strong = (unity / (1j * frequency)) / (1 + 1j * frequency / unity)
-    assert stability.loop_margin(frequency, strong) == pytest.approx(51.83, abs=0.1)
+FREQUENCY = np.logspace(1, 9, 801)
+
+
+def integrator_loop(gain, unity=1e6):
+    """Return ratio of a loop with a pole at unity / gain and a second pole at the unity crossing."""
+    return gain / (1 + 1j * FREQUENCY * gain / unity) / (1 + 1j * FREQUENCY / unity)
+
+
+def test_judge_negative_loop_prints_signed_gain_and_margin():
+    figures = stability.judge_loop("servo", FREQUENCY, integrator_loop(1000.0), "negative", 100)
+    assert figures["servo_loop_gain"] == pytest.approx(-1000.0, rel=1e-3)
+    assert figures["servo_deg"] == pytest.approx(51.8, abs=0.3)
+
+
+def test_judge_refuses_negative_loop_short_of_its_gain():
+    with pytest.raises(MeasureError, match="short"):
+        stability.judge_loop("servo", FREQUENCY, integrator_loop(50.0), "negative", 100)
+    with pytest.raises(MeasureError, match="short"):
+        stability.judge_loop("servo", FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e5), "negative", 1)
+
+
+def test_judge_refuses_wrong_sign_either_way():
+    with pytest.raises(MeasureError, match="not negative"):
+        stability.judge_loop("servo", FREQUENCY, -integrator_loop(1000.0), "negative", 100)
+    with pytest.raises(MeasureError, match="not positive"):
+        stability.judge_loop("overdrive", FREQUENCY, 0.47 / (1 + 1j * FREQUENCY / 1e5), "positive", 1)
+
+
+def test_judge_positive_loop_margin_to_one():
+    weak = -0.47 / (1 + 1j * FREQUENCY / 1e5)
+    figures = stability.judge_loop("overdrive", FREQUENCY, weak, "positive", 1)
+    assert figures["overdrive_loop_gain"] == pytest.approx(0.47, rel=1e-6)
+    assert figures["overdrive_margin_db"] == pytest.approx(6.558, abs=0.01)
+    with pytest.raises(MeasureError, match="at or above"):
+        stability.judge_loop("overdrive", FREQUENCY, -1.2 / (1 + 1j * FREQUENCY / 1e5), "positive", 1)
+    with pytest.raises(MeasureError):
+        stability.judge_loop("overdrive", FREQUENCY, weak, "sideways", 1)
