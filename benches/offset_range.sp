@@ -64,19 +64,10 @@ let vint_neg = v(xol.vint) - v(vref)
 print range_neg_mv vint_neg
 set range_neg = "$&range_neg_mv"
 
-* A positive output offset must pull OUTP of stage 1 down.
-if $range_pos < 0
-  if $range_neg > 0
-    let range_mv = min(abs($range_pos), abs($range_neg))
-    print range_mv
-  else
-    echo "error: correction has the wrong sign for a negative offset"
-    quit 1
-  end
-else
-  echo "error: correction has the wrong sign for a positive offset"
-  quit 1
-end
+* A positive output offset must pull OUTP of stage 1 down, so a correction of the wrong sign
+* gives a negative range.
+let range_mv = min(-($range_pos), $range_neg)
+print range_mv
 
 * SETTLED LOOP
 alterparam vdiff = 0
