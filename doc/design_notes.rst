@@ -197,3 +197,52 @@ Testbenches
   bench now declares it as printed.
 - An early offset-loop bench had two bias instances sharing one IREF source, which halved every
   bias current; each instance now has its own source.
+
+Benches and run time
+--------------------
+
+These notes come from the corner and crossing work that followed the first cut. Figures are from
+the schematic, run with ``signoff sim`` one bench at a time unless a note says otherwise.
+
+- The whole ``signoff run`` on a clean clone ended SIGNOFF FAIL after 1913 s, because all four
+  chain runs hit their 20 minute limit. A 10 us piece of the chain deck took 98 s with a 2 ns
+  largest step and reltol = 1e-4, 47 s with 5 ns and the default reltol, and 8 s with the ADC
+  clock stopped, so the clock's edges set the step count. The chain record is now 34 us (tone at
+  0.9 V from 20 us to 24 us, step to 0.2 V at 24 us, tone at 0.2 V from 30 us to 34 us), with a
+  5 ns step and the default reltol. At tt it took 165 s against 342 s with the tight settings,
+  and the tone gains agreed within 0.012 dB (37.966 against 37.954 dB, -35.718 against
+  -35.730 dB, scratch runs of the same deck).
+- The start-up figure read a 100 mV tail of 40 us as settled at about 21 us, because its final
+  window ended 6 us past the limit and nothing checked that the output was flat there. The
+  figure now refuses a final window from which either mean could still move by half its
+  tolerance. The remaining move is the last slope times a decay time taken from the slopes of
+  the window's two halves, and never less than 40 us where the slope does not fall. A plain
+  slope test failed the tt chain, whose output was still recovering (1.3 mV at 20 us, 2.5 us
+  decay) from the converter's late t-loop settling.
+- The power bench took 17 minutes in the whole run on a 40 us clocked record. The ADC clock runs
+  from its own supply and draws no charge from the outputs with no signal, so the switch is now
+  held in track and the record is 24 us (9 s at tt, 2.432 mW as before).
+- The HD3 bench took 9 minutes. With the switch held in track it takes 90 s at tt, and the
+  sampling image at fclk - fin, which fell in the third-harmonic bin, is gone from the figure.
+- The AC and noise benches printed a plausible figure around a false operating point when
+  ngspice fell back to a transient op (a gain of -185 dB at ss MOS, 1.32 V, -40 C). Each of them
+  now has a post step that fails the run when its log shows 'source stepping failed' or
+  'Transient op started'.
+- The stability bench dropped a loop whose gain never reached 1. Each loop now carries the sign
+  and the low-frequency gain it must have, and the bench prints every loop's gain around the
+  loop. The overdrive loop is positive feedback with +0.459 at tt and must stay below 1 (6.8 dB of
+  margin).
+- The -3 dB edges were taken from the sweep's peak. They are now taken 3 dB below the gain at
+  4.092 MHz.
+- A reversed offset correction stopped the offset-range bench with an error, which a planted
+  fault cannot count as caught. The bench now prints a correction of the wrong sign as a
+  negative range. Swapping the correction pair's gates still fails the operating point, which
+  the bench refuses, so the planted circuit fault is an undersized correction tail instead
+  (20.6 mV to 37.9 mV of range at the four corners against the 40 mV of the row).
+- The ATP copy in the test mux ran 8u/2u PMOS from weak into strong inversion over the range, so
+  its VT offsets did not cancel in the ATP ratio: 60 log10 of the copy ratio at f = 0.05 against
+  f = 1 spread from -0.27 dB to 0.48 dB over 10 seeds. The copy is now 32u/8u at the same
+  density with 80u/0.5u cascodes, and the spread is -0.05 dB to 0.15 dB (``signoff sim
+  signoff/serlin.toml test_mux_open --corner tt --samples 10``). The bench now sweeps the copy
+  over the steered range of each corner, up to about 0.5 V on ATP, instead of fixed currents
+  that ran ATP out of range at ss_cold.

@@ -32,11 +32,13 @@ def main(values_path, label):
     with open(values_path) as handle:
         for record in csv.DictReader(handle):
             found.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["netlist"]))
-    print(f"Figures from {label}. Source: every block as a transistor schematic with kit junction areas and")
-    print("estimated wire loads; no layout is extracted yet. Sampled rows are at tt, over fixed-seed mismatch.")
+    print(f"Figures from {label}. The source column gives the netlist that signoff simulated for the row:")
+    print("schematic (every block as transistors with kit junction areas and estimated wire loads) or")
+    print("extracted (the generator and divider from their layouts, C-only, with the other blocks as")
+    print("schematics). Sampled rows are at tt, over fixed-seed mismatch.")
     print()
-    print("| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | signoff |")
-    print("|---|---|---|---|---|---|---|---|")
+    print("| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Source | signoff |")
+    print("|---|---|---|---|---|---|---|---|---|")
     for row in locked + own:
         values = found.get(row["name"])
         if not values:
@@ -51,7 +53,10 @@ def main(values_path, label):
         else:
             by_corner = {where: value for where, value, _ in values}
             cells = [f"{by_corner[corner]:.4g}" if corner in by_corner else "" for corner in CORNERS]
-        print(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {'stretch, printed' if row.get('stretch') else verdicts.get(row['name'], 'not run')} |")
+        sources = sorted({netlist for _, _, netlist in values or []})
+        source = ", ".join(sources) if sources else ""
+        print(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) +
+              f" | {source} | {'stretch, printed' if row.get('stretch') else verdicts.get(row['name'], 'not run')} |")
 
 
 if __name__ == "__main__":
