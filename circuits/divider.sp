@@ -26,8 +26,8 @@ XKO OUTREF NCAS DRAINO VSS sg13_lv_nmos w=4u l=1u ng=2       $ holds DRAINO at D
 * copy is cascoded and its drain held at the VGS of XNINREF. NCAS takes its current from
 * the PCAS branch, because a bias from INPB would hold itself off at power-up.
 XNINCB PCAS IND VSS VSS sg13_lv_nmos w=1.5u l=24u ng=1       $ IN/4 for both cascode biases
-XPCAS PCAS PCAS VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1        $ narrow, VSG a saturation voltage above the cascodes
-XPNCAS NCAS PCAS VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1       $ matches XPCAS
+XPCAS PCAS PCAS VDD VDD sg13_lv_pmos w=1u l=8u ng=1          $ leaves XPOUT1C in saturation with CLAMP at 0.75 V at ss_cold
+XPNCAS NCAS PCAS VDD VDD sg13_lv_pmos w=1u l=8u ng=1         $ matches XPCAS
 XNCAS NCAS NCAS NDIODE VSS sg13_lv_nmos w=2u l=1u ng=1       $ wide, matches XNINCAS
 XNDIODE NDIODE NDIODE VSS VSS sg13_lv_nmos w=1.5u l=24u ng=1 $ matches XNINCOPY, so INC sits at the VGS of XNINREF
 
@@ -35,12 +35,12 @@ XNDIODE NDIODE NDIODE VSS VSS sg13_lv_nmos w=1.5u l=24u ng=1 $ matches XNINCOPY,
 XNINREF IND IND VSS VSS sg13_lv_nmos w=6u l=24u ng=4         $ four units, 36 um2 each for matching and long against DIBL
 XNINCOPY INC IND VSS VSS sg13_lv_nmos w=1.5u l=24u ng=1      $ IN/4
 XNINCAS INPB NCAS INC VSS sg13_lv_nmos w=2u l=1u ng=1        $ cascode
-XPINREF INPB INPB VDD VDD sg13_lv_pmos w=3u l=12u ng=1       $ 36 um2, near strong inversion at 0.3 uA for matching
-XPINCOPY LOOP INPB VDD VDD sg13_lv_pmos w=3u l=12u ng=1      $ IN/4 into pair B
+XPINREF INPB INPB VDD VDD sg13_lv_pmos w=12u l=12u ng=2      $ low VSG leaves XPINCOPY 0.3 V of VSD at 9 uA IT, ss and 1.08 V
+XPINCOPY LOOP INPB VDD VDD sg13_lv_pmos w=12u l=12u ng=2     $ IN/4 into pair B
 XFLOOP VDD LOOP LSHIFT VSS sg13_lv_nmos w=0.3u l=2u ng=1     $ narrow level shift keeps LOOP above DRAINN
 XNLOOP LSHIFT IND VSS VSS sg13_lv_nmos w=1.5u l=24u ng=1     $ IN/4 follower bias
-XMLOOP COMMON LSHIFT VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1   $ sinks pair B up to the clamp at ff_hot
-XCLOOP LOOP VSS cap_cmim w=20u l=20u                         $ 0.6 pF dominant pole, 75 degrees at tt
+XMLOOP COMMON LSHIFT VSS VSS sg13_lv_nmos w=2u l=4u ng=1     $ sinks pair B up to the clamp with LOOP below 0.8 V
+XCLOOP LOOP VSS cap_cmim w=20u l=20u                         $ 0.6 pF dominant pole, 68 degrees at tt
 
 * OUTPUT SCALE-UP
 * Cascodes hold all three mirror drains at one voltage. Uncascoded, the output drains sat
@@ -53,18 +53,35 @@ XPOUT2 LIMITD OUTREF VDD VDD sg13_lv_pmos w=16u l=4u ng=16   $ matches XPOUT1
 XPOUT2C LIMIT PCAS LIMITD VDD sg13_lv_pmos w=16u l=4u ng=16  $ matches XPOUT1C
 
 * CLAMP
-XNCLREF ICLAMP ICLAMP VSS VSS sg13_lv_nmos w=8u l=8u ng=4    $ long, low output conductance, 64 um2 for matching
-XNCL CLAMP ICLAMP VSS VSS sg13_lv_nmos w=8u l=8u ng=4        $ sinks at most ICLAMP
-XNSPILL CLAMP CLAMP VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1    $ high VT stays off while CLAMP is low
-XNSPILLC LIMIT CLAMP VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1   $ removes the excess from the output branch
+* Every NMOS of L = 2u and more conducts at zero VGS at ff_hot, so the spill cascodes
+* are minimum length. Long ones took up to 17 % of ISTEER at f = 0.045 below the clamp.
+XNCLREF CLAMPR CLAMPR VSS VSS sg13_lv_nmos w=32u l=8u ng=4   $ 256 um2 for matching
+XNCLREFC ICLAMP ICLAMP CLAMPR VSS sg13_lv_nmos w=8u l=1u ng=4 $ stacked diode for the XNCLC gate
+XNCL CLAMPS CLAMPR VSS VSS sg13_lv_nmos w=32u l=8u ng=4      $ sinks at most ICLAMP, low on-resistance keeps CLAMP low below the clamp
+XNCLC CLAMP ICLAMP CLAMPS VSS sg13_lv_nmos w=8u l=1u ng=4    $ holds CLAMPS at CLAMPR
+XNSPILLK CLAMP CLAMP SPILL VSS sg13_lv_nmos w=8u l=0.13u ng=1 $ stacked diode keeps CLAMP above CLAMPS
+XNSPILL SPILL SPILL VSS VSS sg13_lv_nmos w=64u l=4u ng=8     $ takes the excess over ICLAMP
+XNSPILLCK LIMIT CLAMP SPILLC VSS sg13_lv_nmos w=8u l=0.13u ng=1 $ holds the XNSPILLC drain at SPILL
+XNSPILLC SPILLC SPILL VSS VSS sg13_lv_nmos w=64u l=4u ng=8   $ removes the excess from the output branch
 
-* OUTPUT MIRROR
-XNOREF BASE BASE VSS VSS sg13_lv_nmos w=8u l=8u ng=2         $ stacked diode keeps BASE at the output drain voltage
-XNOREFC LIMIT LIMIT BASE VSS sg13_lv_nmos w=4u l=2u ng=2     $ cascode reference
-XNSTEER SOURCES BASE VSS VSS sg13_lv_nmos w=8u l=8u ng=2     $ 1:1
-XNSTEERC ISTEER LIMIT SOURCES VSS sg13_lv_nmos w=4u l=2u ng=2 $ cascode
-XNCOPY SOURCEC BASE VSS VSS sg13_lv_nmos w=8u l=8u ng=2      $ 1:1
-XNCOPYC ICOPY LIMIT SOURCEC VSS sg13_lv_nmos w=4u l=2u ng=2  $ cascode
+* OUTPUT SPLITTER
+* XNOREF, XNSTEER and XNCOPY share gate and source, so each takes a third of the XNOUT
+* current set by their VT offsets alone, a fixed ratio in weak inversion. XNOUT closes
+* the loop from LIMIT and needs no matching. A diode-connected mirror cannot do this at
+* ff_hot, where the weak-inversion diode sits at 13 mV of VGS.
+XNOUT SPLIT LIMIT VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1   $ high VT keeps LIMIT 4 kT/q above DREF
+XNOREF DREF G SPLIT VSS sg13_lv_nmos w=160u l=2u ng=16       $ inversion coefficient near 0.1 at 8.2 uA, 320 um2 for matching
+XNOREFC LIMIT LIMIT DREF VSS sg13_lv_nmos w=4u l=2u ng=1     $ stacked diode, so DREF sits at STEERK and COPYK
+XNSTEER STEERK G SPLIT VSS sg13_lv_nmos w=160u l=2u ng=16    $ matches XNOREF
+XNSTEERC ISTEER LIMIT STEERK VSS sg13_lv_nmos w=4u l=2u ng=1 $ matches XNOREFC
+XNCOPY COPYK G SPLIT VSS sg13_lv_nmos w=160u l=2u ng=16      $ matches XNOREF
+XNCOPYC ICOPY LIMIT COPYK VSS sg13_lv_nmos w=4u l=2u ng=1    $ matches XNOREFC
+XCLIMIT LIMIT VSS cap_cmim w=15u l=15u                       $ 0.34 pF, 79 degrees or more
+
+* SPLITTER GATE BIAS
+XPG GD OUTREF VDD VDD sg13_lv_pmos w=1u l=4u ng=1            $ one unit, I16/16
+XPGC G PCAS GD VDD sg13_lv_pmos w=1u l=4u ng=1               $ matches XPOUTC
+XNG G G VSS VSS sg13_lv_nmos w=2u l=2u ng=1                  $ five times the splitter density, so SPLIT sits near 0.08 V
 
 * WIRE LOADS
 C1 GATE1 VSS 5f
