@@ -83,9 +83,4 @@ XPG GD OUTREF VDD VDD sg13_lv_pmos w=1u l=4u ng=1            $ one unit, I16/16
 XPGC G PCAS GD VDD sg13_lv_pmos w=1u l=4u ng=1               $ matches XPOUTC
 XNG G G VSS VSS sg13_lv_nmos w=2u l=2u ng=1                  $ five times the splitter density, so SPLIT sits near 0.08 V
 
-* WIRE LOADS
-C1 GATE1 VSS 5f
-C2 GATE2 VSS 5f
-C3 COMMON VSS 10f
-C4 LIMIT VSS 5f
 .ends
