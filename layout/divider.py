@@ -1,4 +1,3 @@
-"""Divider layout from the kit's PCells, with its own wiring."""
 import os
 import sys
 
@@ -26,7 +25,7 @@ class Cell:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(name)
         self.layers = {}
-        self.tracks = {}  # net: list of (x_left, x_right, y) of its M2 tracks
+        self.tracks = {}  # net: [x_left, x_right, y, right stack] of each M2 track
 
     def box(self, layer, x1, y1, x2, y2):
         if layer not in self.layers:
@@ -55,10 +54,6 @@ class Cell:
         self.box(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         self.box(M3, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
         self.box(M4, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-
-    def track(self, net, x1, x2, y):
-        self.box(M2, x1, y - 0.1, x2, y + 0.1)
-        self.tracks.setdefault(net, []).append((x1, x2, y))
 
 
 def segment(kind, width, length, strips, gates):
