@@ -69,7 +69,7 @@ XNSPILLC SPILLC SPILL VSS VSS sg13_lv_nmos w=64u l=4u ng=8   $ removes the exces
 * current set by their VT offsets alone, a fixed ratio in weak inversion. XNOUT closes
 * the loop from LIMIT and needs no matching. A diode-connected mirror cannot do this at
 * ff_hot, where the weak-inversion diode sits at 13 mV of VGS.
-XNOUT SPLIT LIMIT VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1   $ high VT keeps LIMIT 4 kT/q above DREF
+XNOUT SPLIT LIMIT VSS VSS sg13_lv_nmos w=1.8u l=0.13u ng=1   $ high VT lifts DREF, width leaves the copy cascode 0.19 V at 8 uA
 XNOREF DREF G SPLIT VSS sg13_lv_nmos w=160u l=2u ng=16       $ inversion coefficient near 0.1 at 8.2 uA, 320 um2 for matching
 XNOREFC LIMIT LIMIT DREF VSS sg13_lv_nmos w=4u l=2u ng=1     $ stacked diode, so DREF sits at STEERK and COPYK
 XNSTEER STEERK G SPLIT VSS sg13_lv_nmos w=160u l=2u ng=16    $ matches XNOREF
@@ -81,6 +81,6 @@ XCLIMIT LIMIT VSS cap_cmim w=15u l=15u                       $ 0.34 pF, 79 degre
 * SPLITTER GATE BIAS
 XPG GD OUTREF VDD VDD sg13_lv_pmos w=1u l=4u ng=1            $ one unit, I16/16
 XPGC G PCAS GD VDD sg13_lv_pmos w=1u l=4u ng=1               $ matches XPOUTC
-XNG G G VSS VSS sg13_lv_nmos w=2u l=2u ng=1                  $ five times the splitter density, so SPLIT sits near 0.08 V
+XNG G G VSS VSS sg13_lv_nmos w=3.5u l=2u ng=1                $ three times the splitter density, so SPLIT sits near 0.06 V
 
 .ends

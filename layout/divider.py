@@ -196,8 +196,8 @@ def draw(path):
     left.append([dummy(nm, 10, 2), segment(nm, 10, 2, *units("RSCCSRRSCCSR", s, "SPLIT", "G")), dummy(nm, 10, 2)])
     left.append([dummy(nm, 10, 2), segment(nm, 10, 2, *units("SCRRCSSCRRCS", s, "SPLIT", "G")), dummy(nm, 10, 2)])
     left.append([segment(nm, 4, 2, ["DREF", "LIMIT"], ["LIMIT"]), segment(nm, 4, 2, ["STEERK", "ISTEER"], ["LIMIT"]),
-                 segment(nm, 4, 2, ["COPYK", "ICOPY"], ["LIMIT"]), segment(nm, 2, 2, ["VSS", "G"], ["G"]),
-                 segment(nm, 1.1, 0.13, ["VSS", "SPLIT"], ["LIMIT"])])
+                 segment(nm, 4, 2, ["COPYK", "ICOPY"], ["LIMIT"]), segment(nm, 3.5, 2, ["VSS", "G"], ["G"]),
+                 segment(nm, 1.8, 0.13, ["VSS", "SPLIT"], ["LIMIT"])])
 
     # IN MIRRORS
     for _ in range(2):
