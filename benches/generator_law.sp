@@ -15,6 +15,8 @@ VI2 vdd i2 0.45
 XDUT vdd 0 vctrl igen i1 i2 generator
 
 .control
+* A failed operating point must stop the run, not fall back to a transient one
+optran 1 1 1 0 0 0
 op
 let i1_0p55 = 1e6*i(vi1)
 let i2_0p55 = 1e6*i(vi2)
@@ -41,6 +43,15 @@ echo "gen_db_0p375 = $&gen_db_0p375"
 echo "gen_db_0p55 = $&gen_db_0p55"
 echo "gen_db_0p725 = $&gen_db_0p725"
 echo "gen_db_0p9 = $&gen_db_0p9"
+
+* MONOTONIC LAW
+let step = db[1,70] - db[0,69]
+let gen_min_step_db = vecmin(step)
+echo "gen_min_step_db = $&gen_min_step_db"
+if gen_min_step_db le 0
+  echo "error: the law does not rise at every step"
+  quit 1
+end
 
 * CENTRAL 40 DB AND LINE FIT
 let centre = (vecmax(db) + vecmin(db))/2
