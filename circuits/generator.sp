@@ -20,7 +20,7 @@ XPCAS PCAS PCAS VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1         $ PCAS near VDD - 
 XNPCAS PCAS IGEN VSS VSS sg13_lv_nmos w=1u l=4u ng=1          $ about 0.6 uA for XPCAS
 XPMID VMIDX PBIAS VDD VDD sg13_lv_pmos w=16u l=2u ng=2        $ two units, 5 uA into RMID
 XPMIDC VMID PCAS VMIDX VDD sg13_lv_pmos w=16u l=1u ng=2       $ cascode of XPMID
-XRMID VMID VSS VSS rppd w=1u l=428u                           $ 110 kOhm, VMID = 0.55 V at 5 uA
+XRMID VMID VSS VSS rppd w=1u l=428u                           $ 111 kOhm, VMID = 0.551 V at 5 uA and tt
 
 * CONSTANT-OVERDRIVE LOOP
 * XPINJ takes from CORE what XPVG0 puts through ROV, so the 1:4 pair sees equal currents
@@ -67,11 +67,11 @@ XPOCTRL FCTRLP SOURCECTRL VDD VDD sg13_lv_pmos w=4u l=2u ng=1          $ matches
 XPOCCTRL FCTRL PCAS FCTRLP VDD sg13_lv_pmos w=4u l=1u ng=1             $ matches XPDCCTRL, VSD of XPOCTRL free of VDD
 XNDCTRL SINKCTRL SINKCTRL VSS VSS sg13_lv_nmos w=2u l=2u ng=1          $ sums the A sides
 XNOCTRL FCTRL SINKCTRL VSS VSS sg13_lv_nmos w=2u l=2u ng=1             $ output pull-down
-XPSCTRL SCTRL PBIAS VDD VDD sg13_lv_pmos w=60u l=12u ng=6     $ 3.3 uA standing current, above the largest RV current to 0.9 V
+XPSCTRL SCTRL PBIAS VDD VDD sg13_lv_pmos w=100u l=12u ng=10   $ 5.5 uA, keeps 2 uA in the shunt at 0.9 V and ff_hot for loop gain
 XSCTRL DCTRL FCTRL VSS VSS sg13_lv_nmos w=16u l=4u ng=4       $ shunt, FCTRL above 0.1 V at ff_hot keeps the buffer output saturated
 XKCTRL SCTRL CB DCTRL VSS sg13_lv_nmos w=80u l=4u ng=8        $ shunt cascode, matches XKMID
 XCCTRL FCTRL ZCTRL cap_cmim w=36u l=36u                       $ 1.9 pF Miller capacitor, 2 MHz crossover
-XRZCTRL ZCTRL SCTRL VSS rppd w=1u l=160u                      $ 42 kOhm puts the Miller zero on the second pole
+XRZCTRL ZCTRL SCTRL VSS rppd w=1u l=96u                       $ 25 kOhm, below 1/gm of both pairs at the handover
 
 * REFERENCE BUFFER
 XRSMID SMID SENSEMID VSS rppd w=1u l=4u                       $ matches XRSCTRL
@@ -99,7 +99,7 @@ XPSMID SMID PBIAS VDD VDD sg13_lv_pmos w=60u l=12u ng=6       $ matches XPSCTRL
 XSMID DMID FMID VSS VSS sg13_lv_nmos w=16u l=4u ng=4          $ shunt, 64 um2 for the copy match
 XKMID SMID CB DMID VSS sg13_lv_nmos w=80u l=4u ng=8           $ shunt cascode, matches XCAS2
 XCMID FMID ZMID cap_cmim w=36u l=36u                          $ matches XCCTRL
-XRZMID ZMID SMID VSS rppd w=1u l=160u                         $ matches XRZCTRL
+XRZMID ZMID SMID VSS rppd w=1u l=96u                         $ matches XRZCTRL
 
 * VOLTAGE TO CURRENT
 XRV SCTRL SMID VSS rppd w=1u l=729u                           $ 187 kOhm sets k = 1.1 per volt with ROV and RG
