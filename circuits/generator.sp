@@ -95,7 +95,7 @@ XPOMID FMIDP SOURCEMID VDD VDD sg13_lv_pmos w=4u l=2u ng=1             $ matches
 XPOCMID FMID PCAS FMIDP VDD sg13_lv_pmos w=4u l=1u ng=1                $ matches XPOCCTRL
 XNDMID SINKMID SINKMID VSS VSS sg13_lv_nmos w=2u l=2u ng=1             $ matches XNDCTRL
 XNOMID FMID SINKMID VSS VSS sg13_lv_nmos w=2u l=2u ng=1                $ matches XNOCTRL
-XPSMID SMID PBIAS VDD VDD sg13_lv_pmos w=60u l=12u ng=6       $ matches XPSCTRL
+XPSMID SMID PBIAS VDD VDD sg13_lv_pmos w=60u l=12u ng=6       $ 3.3 uA standing current, matches XPR2
 XSMID DMID FMID VSS VSS sg13_lv_nmos w=16u l=4u ng=4          $ shunt, 64 um2 for the copy match
 XKMID SMID CB DMID VSS sg13_lv_nmos w=80u l=4u ng=8           $ shunt cascode, matches XCAS2
 XCMID FMID ZMID cap_cmim w=36u l=36u                          $ matches XCCTRL
