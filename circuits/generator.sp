@@ -152,10 +152,4 @@ XPPAIRCAS PAIRCAS PBIAS VDD VDD sg13_lv_pmos w=4u l=2u ng=1   $ half unit into t
 XNPAIRCASA PAIRCAS PAIRCAS PAIRCASL VSS sg13_lv_nmos w=10u l=1u ng=1  $ near XMC1 density
 XNPAIRCASB PAIRCASL PAIRCASL VSS VSS sg13_lv_nmos w=1u l=8u ng=1      $ sets D1 and D2 near 0.45 V
 
-* WIRE LOADS
-C1 G1 VSS 5f
-C2 G2 VSS 5f
-C3 VG4 VSS 5f
-C4 SCTRL VSS 5f
-C5 SMID VSS 5f
 .ends
