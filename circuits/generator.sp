@@ -102,7 +102,7 @@ XCMID FMID ZMID cap_cmim w=36u l=36u                          $ matches XCCTRL
 XRZMID ZMID SMID VSS rppd w=1u l=96u                         $ matches XRZCTRL
 
 * VOLTAGE TO CURRENT
-XRV SCTRL SMID VSS rppd w=1u l=729u                           $ 187 kOhm sets k = 1.1 per volt with ROV and RG
+XRV SCTRL SMID VSS rppd w=1u l=700u                           $ 182 kOhm sets k = 1.14 per volt with ROV and RG, 3 dB under the low gain row at ff_hot
 
 * GATE NETWORK
 * RG1 and RG2 carry one current in series, copied from the reference shunt alone. The

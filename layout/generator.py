@@ -96,12 +96,15 @@ def device(kind, width, length, drain, gate, source, fingers=1):
 
 
 def resistor(length, pieces, first, last, name):
-    """A series rppd chain of an even number of pieces, both ends at the bottom."""
+    """A series rppd chain of an even number of pieces, both ends at the bottom.
+
+    Pieces are rounded to 10 nm to stay on the drawing grid, so the sum may fall short by a
+    few nm."""
     assert pieces % 2 == 0
     chain = []
     for i in range(pieces):
         bottom = first if i == 0 else last if i == pieces - 1 else f"{name}_B{(i + 1) // 2}"
-        chain.append(dict(length=length / pieces, bottom=bottom, top=f"{name}_T{i // 2}"))
+        chain.append(dict(length=round(length / pieces, 2), bottom=bottom, top=f"{name}_T{i // 2}"))
     return chain
 
 
@@ -315,7 +318,7 @@ def draw(path):
     # RESISTORS
     # ROV (o), RG1 (g), RG2 (h) and RV (v) set k, so their pieces share one centroid.
     gate_network = interleave({"o": resistor(228, 4, "VG0", "VG4", "ROV"), "g": resistor(228, 4, "G1", "GCM", "RG1"),
-                               "h": resistor(228, 4, "GCM", "G2", "RG2"), "v": resistor(729, 12, "SCTRL", "SMID", "RV")},
+                               "h": resistor(228, 4, "GCM", "G2", "RG2"), "v": resistor(700, 12, "SCTRL", "SMID", "RV")},
                               "voghvvvvhgov")
     zeros = interleave({"c": resistor(96, 2, "ZCTRL", "SCTRL", "RZCTRL"), "m": resistor(96, 2, "ZMID", "SMID", "RZMID")}, "cm")
     others = (resistor(428, 8, "VMID", "VSS", "RMID") + resistor(200, 4, "ZG", "G1", "RZG") + zeros
