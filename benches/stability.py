@@ -9,8 +9,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, check_log, middlebrook, phase_margin  # noqa: E402
 
 # LOOPS
-# The control buffer's input pairs hand over near this VCTRL.
-HANDOVER_V = 0.55
+# The control buffer's input pairs carry equal current near this VCTRL (0.51 V to 0.57 V over the corners).
+HANDOVER_V = 0.56
 
 # Each loop is broken at one terminal of one device: the device keeps its own side of the net,
 # the rest of the net keeps the driver, and a series probe joins the two.
@@ -27,9 +27,12 @@ LOOPS = [
     ("control_buffer_handover", "generator", "xdut.xgen", "XRSCTRL", 0, "SCTRL", HANDOVER_V, "negative", 100),
     ("control_buffer_high", "generator", "xdut.xgen", "XRSCTRL", 0, "SCTRL", 0.9, "negative", 100),
     ("reference_buffer", "generator", "xdut.xgen", "XRSMID", 0, "SMID", 0.55, "negative", 100),
-    ("copy_1", "generator", "xdut.xgen", "XCAS1", 1, "KG1", 0.55, "negative", 20),
-    ("copy_2", "generator", "xdut.xgen", "XCAS2", 1, "KG2", 0.55, "negative", 20),
+    ("gate_common_mode_low", "generator", "xdut.xgen", "XRSG", 0, "GCM", 0.2, "negative", 100),
+    ("gate_common_mode_high", "generator", "xdut.xgen", "XRSG", 0, "GCM", 0.9, "negative", 100),
+    ("copy", "generator", "xdut.xgen", "XCAS2", 1, "KG2", 0.55, "negative", 20),
     ("divider_common", "divider", "xdut.xdiv", "XMLOOP", 1, "LSHIFT", 0.55, "negative", 100),
+    ("divider_output_low", "divider", "xdut.xdiv", "XNOUT", 1, "LIMIT", 0.2, "negative", 10),
+    ("divider_output_high", "divider", "xdut.xdiv", "XNOUT", 1, "LIMIT", 0.9, "negative", 10),
     ("offset_high", "offset_loop", "xdut.xol", "XM_CORP", 1, "VINT", 0.9, "negative", 100),
     ("offset_low", "offset_loop", "xdut.xol", "XM_CORP", 1, "VINT", 0.2, "negative", 1),
 ]
@@ -135,6 +138,10 @@ def judge_loop(name, frequency, loop, sign, bound):
         if abs(around) < bound:
             raise MeasureError(f"{name}: gain around the loop {abs(around):.3g} is short of {bound}")
         figures[f"{name}_deg"] = phase_margin(frequency, loop)
+        crossed = np.flatnonzero(np.abs(loop) < 1)[0]
+        back = np.flatnonzero(np.abs(loop[crossed:]) >= 1)
+        if back.size:
+            raise MeasureError(f"{name}: gain around the loop returns to unity at {frequency[crossed + back[0]]:.3g} Hz")
     elif sign == "positive":
         peak = float(np.max(np.abs(loop)))
         if around.real <= 0:

@@ -104,3 +104,10 @@ def test_judge_positive_loop_margin_to_one():
         stability.judge_loop("overdrive", FREQUENCY, -1.2 / (1 + 1j * FREQUENCY / 1e5), "positive", 1)
     with pytest.raises(MeasureError):
         stability.judge_loop("overdrive", FREQUENCY, weak, "sideways", 1)
+
+
+def test_judge_refuses_loop_that_returns_to_unity():
+    shelf = integrator_loop(1000.0) + 3.0 * (1j * FREQUENCY / 1e7) / (1 + 1j * FREQUENCY / 1e7) ** 2
+    assert np.max(np.abs(shelf[FREQUENCY > 2e6])) > 1
+    with pytest.raises(MeasureError, match="returns to unity"):
+        stability.judge_loop("buffer", FREQUENCY, shelf, "negative", 100)
