@@ -60,9 +60,7 @@ wrdata {name}_{kind}.dat loop_a loop_b loop_i
 """
 
 
-def insert_probe(netlist, block, device, terminal, net):
-    """The netlist with `device`'s terminal cut from `net` inside `block` and a series probe put in the cut."""
-    lines = netlist.split("\n")
+def subcircuit_span(lines, block):
     start = next((index for index, line in enumerate(lines)
                   if re.match(rf"(?i)\.subckt\s+{re.escape(block)}\s", line)), None)
     if start is None:
@@ -70,16 +68,103 @@ def insert_probe(netlist, block, device, terminal, net):
     end = next((index for index in range(start, len(lines)) if re.match(r"(?i)\.ends\b", lines[index])), None)
     if end is None:
         raise MeasureError(f"subcircuit {block} has no .ends")
+    return start, end
+
+
+CUT_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh")
+
+
+def device_nets(words, model):
+    """Terminal nets of an instance line, lowercased, or None when its model is not `model`."""
+    lowered = [word.lower() for word in words]
+    if model.lower() not in lowered[1:]:
+        return None
+    return lowered[1:lowered.index(model.lower(), 1)]
+
+
+def extracted_cuts(lines, start, end, device_line, terminal):
+    """Lines and terminals of an extracted block that stand for one schematic device's terminal.
+
+    A MOS is found as every finger with the same model, gate and drain-source pair. A resistor is
+    found as the piece on the cut net whose chain of unnamed nets (net_...) leads to its other net."""
+    words = device_line.split()
+    model = next((word for word in words[1:] if word.lower() in CUT_MODELS), None)
+    if model is None:
+        raise MeasureError(f"no MOS or resistor model in {device_line!r}")
+    nets = device_nets(words, model)
+    cut_net = nets[terminal]
+    pieces = {}
+    for index in range(start + 1, end):
+        found = device_nets(lines[index].split(), model)
+        if found:
+            pieces[index] = found
+    cuts = []
+    if "mos" in model:
+        if terminal == 3:
+            raise MeasureError("a bulk terminal is not a cut point")
+        for index, found in pieces.items():
+            if len(found) >= 3 and found[1] == nets[1] and {found[0], found[2]} == {nets[0], nets[2]}:
+                position = 1 if terminal == 1 else (0 if found[0] == cut_net else 2)
+                cuts.append((index, position))
+        return cuts
+    other = nets[1 - terminal]
+    for index, found in pieces.items():
+        if cut_net not in found[:2]:
+            continue
+        position = found[:2].index(cut_net)
+        previous, node, seen = index, found[1 - position], {index}
+        while node.startswith("net_"):
+            following = [key for key, value in pieces.items() if key not in seen and node in value[:2]]
+            if len(following) != 1:
+                break
+            previous = following[0]
+            seen.add(previous)
+            ends = pieces[previous][:2]
+            node = ends[1] if ends[0] == node else ends[0]
+        if node == other:
+            cuts.append((index, position))
+    return cuts
+
+
+def insert_probe(netlist, block, device, terminal, net, schematic=None):
+    """The netlist with `device`'s terminal cut from `net` inside `block` and a series probe put in the cut.
+
+    Where the block is extracted the device has no name of its own, so its fingers or resistor
+    pieces are found from its line in `schematic`, the block's own subcircuit file."""
+    lines = netlist.split("\n")
+    start, end = subcircuit_span(lines, block)
     found = [index for index in range(start + 1, end) if lines[index].split()[:1] and lines[index].split()[0].lower() == device.lower()]
-    if len(found) != 1:
-        raise MeasureError(f"{block}: device {device} appears {len(found)} times")
-    words = lines[found[0]].split()
-    if terminal + 1 >= len(words) or words[terminal + 1].lower() != net.lower():
-        raise MeasureError(f"{block}: terminal {terminal} of {device} is not on {net}")
-    words[terminal + 1] = f"{net}_probe"
-    lines[found[0]] = " ".join(words)
+    if found:
+        if len(found) != 1:
+            raise MeasureError(f"{block}: device {device} appears {len(found)} times")
+        cuts = [(found[0], terminal)]
+    else:
+        if schematic is None:
+            raise MeasureError(f"{block}: device {device} appears 0 times")
+        source = schematic.split("\n")
+        first, last = subcircuit_span(source, block)
+        line = next((source[index] for index in range(first + 1, last)
+                     if source[index].split()[:1] and source[index].split()[0].lower() == device.lower()), None)
+        if line is None:
+            raise MeasureError(f"{block}: device {device} is not in the schematic")
+        cuts = extracted_cuts(lines, start, end, line.split("$")[0], terminal)
+        if not cuts:
+            raise MeasureError(f"{block}: no extracted device stands for {device}")
+    for index, position in cuts:
+        words = lines[index].split()
+        if position + 1 >= len(words) or words[position + 1].lower() != net.lower():
+            raise MeasureError(f"{block}: terminal {terminal} of {device} is not on {net}")
+        words[position + 1] = f"{net}_probe"
+        lines[index] = " ".join(words)
     probe = [f"Vprobe {net}_probe {net} dc 0 ac {{probe_v}}", f"Iprobe 0 {net}_probe dc 0 ac {{probe_i}}"]
     return "\n".join(lines[:end] + probe + lines[end:])
+
+
+def schematic_of(block):
+    path = os.path.join("circuits", f"{block}.sp")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    return open(path).read()
 
 
 def loop_gain(voltage_run, current_run):
@@ -173,7 +258,7 @@ def main():
         for name, block, path, device, terminal, net, vctrl, sign, bound in LOOPS:
             probed = os.path.join(folder, f"cells_{name}.spice")
             with open(probed, "w") as handle:
-                handle.write(insert_probe(text, block, device, terminal, net))
+                handle.write(insert_probe(text, block, device, terminal, net, schematic_of(block)))
             frequency, loop = run_loop(folder, probed, name, path, net, vctrl)
             figures = judge_loop(name, frequency, loop, sign, bound)
             for figure, value in figures.items():

@@ -28,6 +28,39 @@ def test_insert_probe_cuts_one_terminal():
     assert "XM1 a b VSS VSS" in probed
 
 
+SCHEMATIC = """.subckt amp VDD VSS IN OUT
+XM1 OUT SENSE VSS VSS sg13_lv_nmos w=4u l=1u ng=2 $ two fingers
+XR1 SENSE MID VSS rppd w=1u l=4u
+XM2 MID IN VSS VSS sg13_lv_nmos w=2u l=1u
+.ends amp
+"""
+
+EXTRACTED = """.subckt amp VDD VSS IN OUT
+X0 OUT sense VSS VSS sg13_lv_nmos w=2u l=1u
+X1 VSS sense OUT VSS sg13_lv_nmos w=2u l=1u
+X2 sense net_1_2 VSS rppd l=2u w=1u b=0
+X3 net_1_2 mid VSS rppd l=2u w=1u b=0
+X4 mid IN VSS VSS sg13_lv_nmos w=2u l=1u
+X5 VSS VSS VSS VSS sg13_lv_nmos w=2u l=1u
+.ends amp
+"""
+
+
+def test_insert_probe_finds_extracted_fingers_and_pieces():
+    probed = stability.insert_probe(EXTRACTED, "amp", "XM1", 1, "SENSE", SCHEMATIC)
+    assert "X0 OUT SENSE_probe VSS VSS" in probed and "X1 VSS SENSE_probe OUT VSS" in probed
+    assert "X2 sense net_1_2 VSS rppd" in probed
+    probed = stability.insert_probe(EXTRACTED, "amp", "XR1", 0, "SENSE", SCHEMATIC)
+    assert "X2 SENSE_probe net_1_2 VSS rppd" in probed
+    assert "X0 OUT sense VSS VSS" in probed
+    probed = stability.insert_probe(EXTRACTED, "amp", "XM1", 0, "OUT", SCHEMATIC)
+    assert "X0 OUT_probe sense VSS VSS" in probed and "X1 VSS sense OUT_probe VSS" in probed
+    with pytest.raises(MeasureError):
+        stability.insert_probe(EXTRACTED, "amp", "XM9", 1, "SENSE", SCHEMATIC)
+    with pytest.raises(MeasureError):
+        stability.insert_probe(EXTRACTED, "amp", "XM1", 1, "SENSE")
+
+
 def test_insert_probe_refuses_wrong_net_device_or_block():
     with pytest.raises(MeasureError):
         stability.insert_probe(NETLIST, "amp", "XM1", 0, "SENSE")
