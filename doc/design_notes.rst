@@ -246,3 +246,148 @@ the schematic, run with ``signoff sim`` one bench at a time unless a note says o
   signoff/serlin.toml test_mux_open --corner tt --samples 10``). The bench now sweeps the copy
   over the steered range of each corner, up to about 0.5 V on ATP, instead of fixed currents
   that ran ATP out of range at ss_cold.
+
+Generator at the corners and crossings
+--------------------------------------
+
+Figures are from ``signoff sim ... generator_law`` on the schematic unless a note says
+otherwise. The crossings are run with ``signoff/crossings/crossings.toml``.
+
+- The first cut's law moved with the supply: at ss_cold gen_db at 0.9 V was 44.7 dB at 1.08 V
+  and 33.1 dB at 1.32 V, and 7.7 dB apart at ff_hot. XMUNIT, the unit copy of IGEN
+  (L = 2 um), had its drain on PBIAS, which follows VDD, so the unit current and every PMOS
+  unit rose 7 %, and VMID and Vov0 with them. The 1:1 PMOS mirror of the overdrive loop also
+  had unequal drains, and the copied RV current fell 15 %. The IGEN copies are now cascoded,
+  every PBIAS unit has a low-voltage cascode (PCAS), XPINJ replaces the NMOS sink at VG4, the
+  pair drains are cascoded, and one copy of the reference shunt feeds RG1 and RG2 in series
+  with a small amplifier holding their midpoint GCM at VG0. The law now moves by 0.27 dB at
+  most between 1.08 V and 1.32 V (ff_hot at 0.9 V).
+- With the control shunt's standing source at 3.3 uA, only 1 uA was left in the shunt at
+  VCTRL 0.9 V at ff_hot, and the control buffer's loop gain fell to 31. XPSCTRL is now
+  100u/12u (5.5 uA), and the loop gain is 178 or more.
+- With 42 kOhm Miller-zero resistors, gm1 RZ exceeded 1 where both input pairs conduct, so at
+  ss_cold and VCTRL 0.40 V to 0.50 V the buffer's loop gain had a shelf of 1.1 to 1.2 from
+  2 MHz to 16 MHz and crossed unity again at -18 to -23 degrees. The stability bench took only
+  the first crossing. The resistors are now 25 kOhm (the shelf peaks at 0.57), and the bench
+  now fails a loop that returns to unity after its crossing.
+- The law pivots about VCTRL = 0 with the rppd corner, so with k = 0.95 and IN = IT/4 the gain
+  at 0.9 V fell to 26.9 dB at ff MOS, 1.32 V, 85 C with wcs passives. IN is now 0.3 IT and
+  k is 1.14 per volt (RV 700u), which put the clamp inside 0.9 V at every corner and crossing
+  and keep the gain at 0.2 V 3 dB or more under -21 dB (ff_hot -24.6 dB, ff_hot_lv -24.2 dB,
+  schematic, generator branch).
+- The control buffer's n and p pairs carry equal current at 0.567 V (tt), 0.513 V (ss_cold),
+  0.519 V (ss_hot) and 0.565 V (ff_hot), so the stability bench probes the buffer at 0.56 V as
+  well as at the ends.
+
+================ ========= ========= ========= ==========
+Corner (schem.)   gen_db    gen_db    gen_db    error
+                  0.2 V     0.55 V    0.9 V     (dB)
+================ ========= ========= ========= ==========
+tt                -43.02    -0.06     43.01     0.058
+ss_cold           -45.24    -5.34     33.41     0.143
+ss_hot            -45.64    -6.69     31.27     0.129
+ff_hot            -39.62     6.28     53.91     0.135
+ss_cold_hv        -45.28    -5.39     33.27     0.157
+ff_hot_lv         -39.71     6.32     54.18     0.142
+ss_cold_bcs       -40.03     8.03     58.59     0.207
+ss_hot_bcs        -40.14     6.42     54.64     0.148
+ff_hot_wcs        -45.12    -6.70     30.92     0.123
+================ ========= ========= ========= ==========
+
+A sweep of the generator alone from 0 V to VDD in 5 mV steps rose at every corner and
+crossing (scratch run). Above the clamp the law flattens only where the control buffer's output
+saturates, 20 mV to 140 mV below VDD, and I2 stays above 0.08 uA.
+
+What holds of the all-NMOS claim. The ratio I1/I2 is formed by the NMOS square-law devices
+alone, and a shift common to every PMOS cancels, because each PMOS only mirrors a PMOS diode.
+Mismatch between PMOS devices does enter, through x. XPVG0, XPINJ and the XPCORE/XPQUAD mirror
+set Vov0 and tilt the law about VMID (1 % on XPVG0 moves the slope by 1.2 %), while XPMID
+against XPBIAS and XPR2 against XPSMID shift it along VCTRL (0.6 dB to 0.7 dB at tt for 1 %).
+None of them bends it: the line error stayed at 0.055 dB to 0.068 dB against 0.058 dB in
+scratch runs at tt that widened one device by 1 % at a time. Shift and tilt move gain and ATP
+alike, so they cancel in the ATP prediction.
+
+Divider at the corners and crossings
+------------------------------------
+
+The divider bench now takes IN = 0.3 IT and ICLAMP = 0.9 IT with IT following the corner, sweeps
+x from -0.5 to 0.99 (I2 down to 0.37 nA) and loads ISTEER and ICOPY with PMOS diodes.
+
+- The clamp crept from 0.90 IT to 0.96 IT (tt) and 0.99 IT (ff_hot) as I2 fell to zero,
+  because XNCL and the spill copy sat at other drain voltages than their diodes. Both now have
+  cascodes from stacked diodes.
+- Long spill cascodes let the spill path conduct below the clamp at ff_hot, where NMOS of
+  L = 2 um and more conduct at zero VGS, and the copy took up to 17 % of ISTEER at f = 0.045.
+  The spill cascodes are now minimum length.
+- A weak-inversion output mirror with a diode reference, as planned for the ATP copy, does not
+  work at ff_hot: a 160u/2u diode sits at 13 mV of VGS at 0.6 uA, so the reference and its
+  cascode leave saturation (6 dB of law error at f = 0.03). A strong-inversion reference
+  split by a weak-inversion pair left the copy cascode 24 mV at ss_hot. The output is now a
+  three-way weak-inversion splitter (XNOREF, XNSTEER, XNCOPY, 160u/2u each, one gate and one
+  source) fed by one sink whose gate is the loop node LIMIT, so ICOPY/ISTEER rests on three VT
+  offsets alone and needs no weak-inversion diode. The LIMIT loop keeps 81 degrees or more.
+- At ss_hot_bcs (IT near 9 uA with ss MOS at 1.08 V) the ratio was 4.6 dB low at x = 0,
+  because the IN/4 copy into pair B had 0.18 V of VSD. XMLOOP and the IN/4 PMOS copies were
+  widened (-0.41 dB now).
+- At ss_hot_bcs the copy cascode had 0.16 V at 7.9 uA and the copy spread reached 0.166 dB.
+  XNOUT went to 1.8u/0.13u and XNG to 3.5u/2u (0.088 dB).
+- The first bench's ``optran`` option skipped the plain operating point, against its comment,
+  and failed on the extracted netlist at ss_cold. It is gone, and the bench now checks ISTEER
+  at x = 0 against the law.
+
+=============  =======  =====  ======  ===========
+Corner         Bend     Clamp  Step    Copy spread
+(schematic)    (dB)     (IT)   (dB)    (dB)
+=============  =======  =====  ======  ===========
+tt             0.090    0.904  3e-4    0.037
+ss_cold        0.407    0.912  1e-3    0.034
+ss_hot         0.153    0.896  1e-4    0.061
+ff_hot         0.460    0.902  -5e-5   0.055
+ss_cold_hv     0.472    0.917  5e-4    0.027
+ff_hot_lv      0.440    0.891  -7e-5   0.069
+ss_cold_bcs    0.152    0.908  1e-3    0.037
+ss_hot_bcs     0.617    0.889  1e-4    0.088
+ff_hot_wcs     0.481    0.905  -5e-5   0.052
+=============  =======  =====  ======  ===========
+
+The extracted divider gives the same figures within 0.003 dB. The negative steps at the ff
+corners are a fall of 4 ppm to 5 ppm of the clamped current while I2 is under 6 nA. Two
+shortfalls remain and are recorded, not mended:
+
+- The clamp sits up to 2 % above 0.9 IT at the cold corners (best 0.918 IT at ss_cold_hv).
+  There the scale-up mirror has 18 mV to 28 mV of VSD in the clamp, and the minimum-length
+  spill cascode shifts the spill copy by DIBL. Wider PMOS cascodes made the clamp creep to
+  0.953 IT, longer spill cascodes raised the bend at ff_hot to 1.3 dB to 1.6 dB, and no pair of
+  XNOUT and XNG widths that mends the copy spread also lowers the cold clamp. The clamp sits
+  ahead of both the converter and the ATP copy, so gain and ATP saturate together wherever it is.
+- The divider's exponent is near 1.1 (pair A and pair B sit at different source voltages),
+  which is a slope in x that gain and ATP share and the line fit removes, and the bend over
+  f = 0.045 to 0.8 is up to 0.62 dB at ss_hot_bcs, over a wider range than the central 40 dB.
+
+Control-core layout
+-------------------
+
+Both cells are drawn by ``layout/generator.py`` and ``layout/divider.py`` from the kit's PCells
+and pass DRC, LVS and C-only extraction in ``signoff run signoff/generator.toml`` and
+``signoff/divider.toml``.
+
+- The generator's XM1, XM2, XMUNITSQ and XMQUAD share one centroid in four rows of 1u/10u
+  fingers with dummies. ROV, RG1, RG2 and RV are interleaved pieces on one centroid, each
+  resistor an even number of pieces within 0.01 % of its length. The extracted law sits 0.3 dB
+  below the schematic, because each piece adds its contact heads (RMID grows 0.45 %).
+- The divider's pair A is one ABBA row and pair B two crossed rows. Pair A drawn with 5 um
+  fingers to cross it over two rows moved the law by up to 12 dB at ss_cold against the
+  schematic's 10 um fingers (narrow-width effect), so every device keeps its schematic finger
+  width.
+- The divider's 20 um MIM left its top plate open, because the PCell draws TopMetal1 0.55 um
+  inside the MIM and the lead started at its edge. The lead now overlaps the plate.
+- Dummies are separate one-finger devices at the row ends with every terminal on the rail. In
+  the same diffusion their gates would hang 80 um2 of gate on GATE1, COMMON and SPLIT.
+- The stability bench cut its loops by device name, which an extracted netlist does not keep.
+  Inside an extracted block it now finds the schematic device's fingers by model, gate and
+  drain-source nets, or a resistor's piece on the cut net by following its chain of unnamed
+  nets.
+
+The planted layout fault writes the divider's pair A as ABAB. The second finger then lies under
+the XNA2 gate on an XNA1 drain, which LVS reports as a 33rd NMOS with GATE1, GATE2 and SOURCEA
+unmatched.
