@@ -39,14 +39,15 @@ plots: setup
 # Each block's shortest bench and the whole-chain rows at the crossings of the specification's
 # ranges, outside CI: slow and cold at 1.32 V, fast and hot at 1.08 V, passives against transistors
 CROSSINGS = ss_cold_hv,ff_hot_lv,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
-CROSSING_BENCHES = bias_currents generator_law divider_ratio generator_divider converter_gap \
+CROSSING_BENCHES = bias_currents generator_law divider_ratio generator_divider converter_gap converter_amplifier \
 	stage_gain offset_range test_mux_open input_corner adc_switch control_startup gain atp band noise
 
 crossings: setup layout
 	mkdir -p build/crossings
-	for bench in $(CROSSING_BENCHES); do \
+	failed=""; for bench in $(CROSSING_BENCHES); do \
 		signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
-			> build/crossings/$$bench.txt 2>&1; status=$$?; \
-		cat build/crossings/$$bench.txt; [ $$status -eq 0 ] || exit 1; \
-	done
-	$(PYTHON) doc/crossings_table.py build/crossings doc/crossings.rst
+			--out build/crossings/runs/$$bench > build/crossings/$$bench.txt 2>&1 || failed="$$failed $$bench"; \
+		cat build/crossings/$$bench.txt; \
+	done; \
+	$(PYTHON) doc/crossings_table.py build/crossings doc/crossings.rst || exit 1; \
+	if [ -n "$$failed" ]; then echo "error: signoff sim exited non-zero for:$$failed" >&2; exit 1; fi

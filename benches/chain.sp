@@ -3,7 +3,7 @@
 
 * TIMING
 * One set of times drives the sources and the timing file read by the post script.
-.param ramp_end=1u high_from=20u high_to=24u step_at=24u low_from=30u low_to=34u
+.param ramp_end=1u high_from=26u high_to=30u step_at=30u low_from=36u low_to=40u
 .param amplitude_high=1m amplitude_low=50m
 .csparam ramp_end={ramp_end}
 .csparam high_from={high_from}

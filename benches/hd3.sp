@@ -21,14 +21,14 @@ ac lin 1 4.092meg 4.092meg
 let gain = mag(v(voutp) - v(voutn))
 let amplitude = 0.2 / gain
 alter @vsig[sin] = [ 0 $&amplitude 4.092meg ]
-tran 0.5n 5u 0 0.5n
+tran 2n 5u 0 2n
 let vout = v(voutp) - v(voutn)
 wrdata hd3_high_gain.dat vout
 
 * LOW GAIN: 200 mV peak at the source
 alter vctrl dc = 0.2
 alter @vsig[sin] = [ 0 0.2 4.092meg ]
-tran 0.5n 5u 0 0.5n
+tran 2n 5u 0 2n
 let vout = v(voutp) - v(voutn)
 wrdata hd3_low_gain.dat vout
 .endc

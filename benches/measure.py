@@ -378,7 +378,45 @@ def post_control_startup():
         print(f"{name} = {value:.4f}")
 
 
-POSTS = {"control_startup": post_control_startup, "operating_point": post_operating_point, "linearity": post_linearity, "atp": post_atp, "hd3": post_hd3, "chain": post_chain, "windup": post_windup}
+AMPLIFIER_FRACTIONS = (0.06, 0.2, 0.5, 0.9)
+AMPLIFIER_STEP = 0.5e-3
+
+
+def amplifier_offsets(rows, step=AMPLIFIER_STEP):
+    """Input offset of the converter amplifier at each fraction, from its held output current.
+
+    Each row is f, the compared signal V(Y) - V(XA) in volts, and the output current with the input
+    difference at 0 and at `step`. The offset is the input difference at which that current is
+    zero, and its share of IT is offset over signal times f, in percent. An offset that grows as f
+    is a gain error, which the ATP ratio removes, so the figure is the share at the smallest f.
+    """
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 4:
+        raise MeasureError("amplifier rows must have four columns")
+    if rows.shape[0] != len(AMPLIFIER_FRACTIONS) or not np.allclose(np.sort(rows[:, 0]), AMPLIFIER_FRACTIONS, atol=1e-9):
+        raise MeasureError(f"amplifier fractions {rows[:, 0].tolist()} are not exactly {list(AMPLIFIER_FRACTIONS)}")
+    figures = {}
+    for fraction, signal, current_zero, current_step in rows[np.argsort(rows[:, 0])]:
+        if not signal > 0:
+            raise MeasureError(f"compared signal {signal} V at f = {fraction} is not positive")
+        slope = (current_step - current_zero) / step
+        if not abs(slope) > 1e-9:
+            raise MeasureError(f"amplifier has no gain at f = {fraction} ({slope} A/V)")
+        offset = -current_zero / slope
+        tag = f"{fraction:g}".replace(".", "p")
+        figures[f"offset_mv_{tag}"] = 1000 * offset
+        figures[f"offset_pct_{tag}"] = 100 * fraction * offset / signal
+    figures["offset_pct"] = abs(figures["offset_pct_0p06"])
+    return figures
+
+
+def post_converter_amplifier():
+    check_log()
+    for name, value in amplifier_offsets(read_rows(os.path.join(folder(), "amplifier.dat"), 4)).items():
+        print(f"{name} = {value:.5g}")
+
+
+POSTS = {"control_startup": post_control_startup, "converter_amplifier": post_converter_amplifier, "operating_point": post_operating_point, "linearity": post_linearity, "atp": post_atp, "hd3": post_hd3, "chain": post_chain, "windup": post_windup}
 
 
 def main(arguments):

@@ -9,7 +9,6 @@ XMTB TB ITC VSS VSS sg13_lv_nmos w=48u l=16u ng=12             $ x12, IB (1 - e/
 XMDA TDA ITC VSS VSS sg13_lv_nmos w=80u l=16u ng=20            $ x20, IB for the DC pair of replica A
 XMDB TDB ITC VSS VSS sg13_lv_nmos w=80u l=16u ng=20            $ x20, IB for the DC pair of replica B
 XMTR SC ITC VSS VSS sg13_lv_nmos w=20u l=16u ng=5              $ x5, IB/4 for the reference branch
-XMT1 TAIL1 ITC VSS VSS sg13_lv_nmos w=3.2u l=16u               $ 4 uA, sets the VCP loop bandwidth
 XMT4 PB ITC VSS VSS sg13_lv_nmos w=4u l=16u                    $ 5 uA into the PMOS diode
 XPB PB PB VDD VDD sg13_lv_pmos w=4u l=1u                       $ 5 uA PMOS diode
 XPT3 S3 PB VDD VDD sg13_lv_pmos w=0.4u l=5u                    $ 0.1 uA, keeps the t loop well below the VCP loop
@@ -58,27 +57,16 @@ XRR1 VDD VR1 VSS rhigh w=4u l=9.41u                            $ four stage load
 XRR2 VR1 VR2 VSS rhigh w=4u l=9.41u                            $ stage load
 XRR3 VR2 VR3 VSS rhigh w=4u l=9.41u                            $ stage load
 XRR4 VR3 VREF VSS rhigh w=4u l=9.41u                           $ stage load
-XMIC VREF VREF SC VSS sg13_lv_nmos w=25u l=0.13u ng=5          $ input device at stage density
-XRA VREF TT VSS rhigh w=1u l=45u                               $ 62 kOhm, tap at 0.375 VGS above the source
-XRB TT SC VSS rhigh w=1u l=26.6u                               $ 38 kOhm
+XMIC VREF VREF SC VSS sg13_lv_nmos w=25u l=0.13u ng=5          $ input device at 1.2 times the stage density
+XRA VREF TT VSS rhigh w=1u l=45u                               $ 66.7 kOhm, tap at 0.375 VGS above the source
+XRB TT SC VSS rhigh w=1u l=26.6u                               $ 39.5 kOhm
 
 * AMPLIFIER 1, Y - XB TO VA
-* The inputs are shifted down by followers and both drains are cascoded from XB, so the input
-* devices see equal VDS at every VCP. Long NMOS here have an intrinsic gain near 40, and the
-* plain mirror-load pair gave 3 mV of systematic offset at VCP = 1 V.
-XFY VDD Y YS VSS sg13_lv_nmos w=80u l=8u ng=8                  $ follower, 640 um2 for matching
-XFB VDD XB XBS VSS sg13_lv_nmos w=80u l=8u ng=8                $ matches XFY
-XFYB YS ITC VSS VSS sg13_lv_nmos w=8u l=16u ng=2               $ x2 unit, 10 uA follower bias
-XFBB XBS ITC VSS VSS sg13_lv_nmos w=8u l=16u ng=2              $ matches XFYB
-XA1Y E1 YS TAIL1 VSS sg13_lv_nmos w=80u l=8u ng=8              $ 640 um2, the signal at f = 0.06 is only 10 mV
-XA1B E2 XBS TAIL1 VSS sg13_lv_nmos w=80u l=8u ng=8             $ matches XA1Y
-XA1YC D1 XB E1 VSS sg13_lv_nmos w=40u l=2u ng=4                $ cascode, holds E1 one VGS below XB
-XA1BC VA XB E2 VSS sg13_lv_nmos w=40u l=2u ng=4               $ matches XA1YC
-XA1D D1 D1 VDD VDD sg13_lv_pmos w=80u l=8u ng=8                $ 640 um2, VSG near 0.34 V at 2 uA
-XA1M VA D1 VDD VDD sg13_lv_pmos w=80u l=8u ng=8               $ matches XA1D
+* Its own subcircuit below, so that a bench can run it alone at each corner's VCP.
+XA1 VDD VSS Y XB VA ITC converter_amplifier
 
 * The whole VCP loop passes through this resistor, which gives the stability bench one terminal to cut.
-XRO VA VCP VSS rppd w=1u l=0.8u                                $ 200 ohm, far below the amplifier output resistance
+XRO VA VCP VSS rppd w=1u l=0.8u                                $ 275 Ohm, far below the amplifier output resistance
 
 * AMPLIFIER 3, T TO VCN
 XA3T D3 TT S3 VDD sg13_lv_pmos w=8u l=1u                       $ long for low offset
@@ -91,5 +79,28 @@ XMF VSS VG3 VCN VDD sg13_lv_pmos w=4u l=0.5u                   $ follower lifts 
 * COMPENSATION AND DECOUPLING
 XCP VCP VSS cap_cmim w=81.6u l=81.6u                           $ 10 pF, dominant pole and stage isolation
 XCN VCN VSS cap_cmim w=81.6u l=81.6u                           $ 10 pF, stage isolation
-XC3 VG3 VSS cap_cmim w=57.7u l=57.7u                           $ 5 pF, dominant pole of the t loop
+* The t loop's 5 pF is split between the rails, so the supply ramp leaves VG3 near 0.45 VDD. From
+* 0 V its 0.1 uA tail took 30 us to slew VG3 at ss_cold, and the chain was still recovering when
+* its tone windows began.
+XC3 VG3 VSS cap_cmim w=42.8u l=42.8u                           $ 2.75 pF, dominant pole of the t loop with XC3D
+XC3D VG3 VDD cap_cmim w=38.7u l=38.7u                          $ 2.25 pF, 0.45 of the 5 pF to VDD
+.ends
+
+.subckt converter_amplifier VDD VSS INP INN OUT ITC
+
+* Amplifier 1 of the converter: INP is Y, INN is XB and OUT drives VCP through XRO.
+* The inputs are shifted down by followers and both drains are cascoded from INN, so the input
+* devices see equal VDS at every VCP. Long NMOS here have an intrinsic gain near 40, and the
+* plain mirror-load pair gave 3 mV of systematic offset at VCP = 1 V.
+XMT1 TAIL1 ITC VSS VSS sg13_lv_nmos w=3.2u l=16u               $ 4 uA, sets the VCP loop bandwidth
+XFY VDD INP YS VSS sg13_lv_nmos w=80u l=8u ng=8                $ follower, 640 um2 for matching
+XFB VDD INN XBS VSS sg13_lv_nmos w=80u l=8u ng=8               $ matches XFY
+XFYB YS ITC VSS VSS sg13_lv_nmos w=8u l=16u ng=2               $ x2 unit, 10 uA follower bias
+XFBB XBS ITC VSS VSS sg13_lv_nmos w=8u l=16u ng=2              $ matches XFYB
+XA1Y E1 YS TAIL1 VSS sg13_lv_nmos w=80u l=8u ng=8              $ 640 um2, the signal at f = 0.06 is only 10 mV
+XA1B E2 XBS TAIL1 VSS sg13_lv_nmos w=80u l=8u ng=8             $ matches XA1Y
+XA1YC D1 INN E1 VSS sg13_lv_nmos w=40u l=2u ng=4               $ cascode, holds E1 one VGS below INN
+XA1BC OUT INN E2 VSS sg13_lv_nmos w=40u l=2u ng=4              $ matches XA1YC
+XA1D D1 D1 VDD VDD sg13_lv_pmos w=80u l=8u ng=8                $ 640 um2, VSG near 0.34 V at 2 uA
+XA1M OUT D1 VDD VDD sg13_lv_pmos w=80u l=8u ng=8               $ matches XA1D
 .ends

@@ -11,6 +11,7 @@ FIGURES = {
     "divider_ratio": ["divider_error_db", "divider_bend_db", "clamp_ratio"],
     "generator_divider": ["core_db_0p2", "core_db_0p9", "core_min_step_db", "core_clamp_v"],
     "converter_gap": ["gap_db", "t_margin_low_v", "t_margin_high_v"],
+    "converter_amplifier": ["offset_mv_0p06", "offset_pct"],
     "stage_gain": ["gain_db", "t_minus_source_v", "output_minus_t_v", "bw_adc_mhz"],
     "offset_range": ["range_mv"],
     "test_mux_open": ["atp_open_mv"],
@@ -24,15 +25,31 @@ FIGURES = {
 }
 
 
-def read_runs(path, bench):
-    """Figures of each crossing from the lines that `signoff sim` printed for one bench."""
+FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
+
+
+def read_runs(folder, bench):
+    """Figures of each crossing: the run's status from what `signoff sim` printed for one bench,
+    and every `name = value` line of the run's ngspice log and post log in its run folder."""
     runs = {}
-    for line in path.read_text().splitlines():
+    for line in (Path(folder) / f"{bench}.txt").read_text().splitlines():
         match = re.match(rf"^{re.escape(bench)} (\w+): (.*)$", line)
         if not match or match.group(1) not in CROSSINGS:
             continue
-        figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+)(?:,|$)", match.group(2)))
-        runs[match.group(1)] = figures if figures else {"error": match.group(2)}
+        corner = match.group(1)
+        if not re.match(r"^\w+=", match.group(2)):
+            runs[corner] = {"error": match.group(2)}
+            continue
+        run = Path(folder) / "runs" / bench / "spec" / bench / corner
+        figures = {}
+        for log in ("run.log", "post.log"):
+            if not (run / log).is_file():
+                raise SystemExit(f"error: {run / log} is missing")
+            for text in (run / log).read_text(errors="replace").splitlines():
+                found = FIGURE_LINE.match(text.strip())
+                if found:
+                    figures[found.group(1)] = found.group(2)
+        runs[corner] = figures
     return runs
 
 
@@ -42,7 +59,7 @@ def main(folder, output):
         path = Path(folder) / f"{bench}.txt"
         if not path.is_file():
             raise SystemExit(f"error: {path} is missing")
-        runs = read_runs(path, bench)
+        runs = read_runs(folder, bench)
         missing = [corner for corner in CROSSINGS if corner not in runs]
         if missing:
             raise SystemExit(f"error: {path} has no line for {', '.join(missing)}")
@@ -57,6 +74,12 @@ def main(folder, output):
     for row in [["Figure"] + CROSSINGS] + rows:
         lines.append(f"   * - {row[0]}")
         lines.extend(f"     - {cell}" for cell in row[1:])
+    verdicts = []
+    for bench in FIGURES:
+        for line in (Path(folder) / f"{bench}.txt").read_text().splitlines():
+            if line.startswith("row "):
+                verdicts.append(f"- {bench}: {line[4:]}")
+    lines += ["", "Rows of the specification as `signoff sim` judged them at the crossings:", ""] + verdicts
     Path(output).write_text("\n".join(lines) + "\n")
 
 

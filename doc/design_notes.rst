@@ -156,6 +156,78 @@ at the corners keep their pattern without XRX and at e = 0.6, so they do not com
 the finite difference or the mirrors; the gm-cell drain conductance of the 0.13 um input device
 follows the corners differently from the rhigh XRX, and a MOS copy of it is the next step.
 
+Two further attempts followed the review of the first cut (``signoff sim signoff/serlin.toml
+converter_gap --corner tt,ss_cold,ss_hot,ff_hot`` and the same for ``atp``, schematic, run
+2026-12-23). Neither landed; the converter stays as in attempt 2.
+
+4. Current-mode reference: 7 ISTEER into XA and out of XB, both drains held at VCM, in place of
+   the transresistance reference. With the same XRX the gap bent to -1.64 dB at f = 0.5 at tt,
+   so the voltage-mode reference was kept.
+5. A two-stage amplifier 1 (NMOS followers, a cascoded 80u/8u NMOS pair with a PMOS mirror, and a
+   PMOS output stage of 16 uA with a 10 pF Miller capacitor and zero resistor), so that VCP moves
+   no drain of the input pair or its mirror. Its systematic input offset at tt fell to 17 uV to
+   30 uV over f = 0.06 to 0.97 (2.6 uV to 6 uV with a low-voltage cascode mirror), against
+   0.10 mV to 0.59 mV for the landed amplifier. The gap became flat within 0.12 dB over f at
+   ss_cold (-0.27, -0.20, -0.32, -0.30 and -0.31 dB at f = 0.06, 0.2, 0.5, 0.9 and 0.97), so
+   there the 1/f term was the amplifier's. It did not move at the hot corners: ss_hot 0.42,
+   0.43, 0.25 and 0.32 dB and ff_hot 0.75, 0.66, 0.41 and 0.53 dB at f = 0.06 to 0.9, and at
+   f = 0.97 the operating point failed at both (VCP 1.31 V at ff_hot). ATP read 0.331 dB at tt,
+   0.411 dB at ss_hot and 2.26 dB at ff_hot (from 0.88 dB), where the gain at VCTRL 0.9 V fell
+   from 35.8 dB to 33.5 dB because the higher-gain servo rails before the clamp; at ss_cold the
+   ATP bench's operating point failed.
+
+Amplifier 1 alone (bench converter_amplifier, row amplifier_offset: its inputs at the converter's
+V(XB), its output held at the converter's VCP, ``signoff sim ... converter_amplifier --corner
+tt,ss_cold,ss_hot,ff_hot``, schematic, 2026-12-23) has these input offsets at f = 0.06, 0.2, 0.5
+and 0.9: tt 0.10, 0.25, 0.44 and 0.59 mV; ss_cold 0.44, 0.55, 0.72 and 0.93 mV; ss_hot 0.03,
+0.21, 0.47 and 0.75 mV; ff_hot -0.32, -0.11, +0.17 and +0.39 mV. At f = 0.06 that is 0.046 %,
+0.254 %, 0.010 % and -0.116 % of IT, against the 0.1 % that the design rule allows for an error
+that does not scale with f. At ss_cold it explains the gap's move at f = 0.06 (about 4 % of f,
+0.36 dB), as attempt 5 showed. At ff_hot it has the other sign (-0.17 dB at f = 0.06), so the
++0.5 dB to +0.75 dB seen there comes from an error of about +0.25 % of IT elsewhere, which the
+amplifier's offset had partly hidden. A probe of the converter alone with ammeters in each branch
+(scratch deck, tt and ff_hot) puts the reference current within 0.12 % of 16 ISTEER, so that
+error lies in how the replica difference stands for the stage's small-signal steering at small f
+and 85 C. The next step is to compare the stage's small-signal fraction with the replica
+difference branch by branch at f = 0.06 and ff_hot. Rows atp, replica_gap, clamp_tracking and
+amplifier_offset stay listed with their figures.
+
+- Design failure, attempt 5: the Miller zero resistor, an rppd, first sat between G2 and the
+  capacitor. Its substrate terminal on the high-impedance node G2 left ngspice's operating point
+  unsolved at ss_cold (gmin and source stepping failed at f = 0.06); with the resistor on the
+  output side of the capacitor the same circuit solved at once.
+
+Mismatch budget of the ATP prediction
+-------------------------------------
+
+ATP reads a copy of ISTEER, so every error that moves ISTEER itself (generator, divider ratio)
+moves gain and ATP alike and cancels. What remains is each error between ISTEER and a stage's
+gain fraction, which three stages share, and the error of the copy. One line a source; each
+figure is from a 10-seed run at tt (``signoff sim CONFIG BENCH --corner tt --samples 10``,
+2026-12-23), schematic unless marked.
+
+=============================  ======================  ==============================================
+Source                         Estimate                10-seed figure
+=============================  ======================  ==============================================
+Converter replicas (pairs,     0.8 dB a stage at       gap sigma 0.891 dB (f = 0.06), 0.541 dB (0.2),
+loads, DC tails, amplifier 1)  f = 0.06, as 1/f        0.361 dB (0.5), 0.259 dB (0.9) a stage;
+                                                       three stages share it (converter_gap)
+Test-mux ATP copy              0.2 dB before its       copy spread sigma 0.043 dB, worst 0.143 dB
+                               enlargement             (test_mux_open)
+Divider splitter copy          weak-inversion          copy spread sigma 0.022 dB, worst 0.073 dB
+(ICOPY against ISTEER)         splitter, 3 VT offsets  (divider_ratio, extracted divider)
+Divider ratio                  moves ISTEER, cancels   centre error sigma 1.16 dB (extracted); not in
+                                                       the ATP error
+Generator                      moves ISTEER, cancels   1.7 dB sigma of law shift (earlier run); not in
+                                                       the ATP error
+=============================  ======================  ==============================================
+
+The converter's share, about three times its gap difference between f = 0.06 and f = 0.9, leads
+by far, and matches the atp_mismatch row (worst 3.02 dB of 10 seeds in the last CI run). The
+copies add under 0.05 dB sigma. Cutting the replica error needs the replica signal e f VRL raised
+at small f or the replica difference taken without the standing currents; within 3.2 mW neither
+has been built (three recorded converter attempts above), so the row stays listed.
+
 Offset loop
 -----------
 
@@ -246,6 +318,24 @@ the schematic, run with ``signoff sim`` one bench at a time unless a note says o
   signoff/serlin.toml test_mux_open --corner tt --samples 10``). The bench now sweeps the copy
   over the steered range of each corner, up to about 0.5 V on ATP, instead of fixed currents
   that ran ATP out of range at ss_cold.
+- The chain's start-up figure gave no value at ss_cold and ss_hot in a whole run of the landed
+  design (2026-12-23), because the output still recovered in the high tone window (20 us to
+  24 us). The differential output swings by 20 mV to 45 mV once the gain rises (near 7 us at tt,
+  13 us at ss_cold) and the offset loop nulls it in about 10 us. Part of the delay was the t
+  loop: from 0 V its 0.1 uA tail slewed XC3 at 12 mV/us at ss_cold and VG3 was still 0.1 V short
+  at 40 us (scratch transient of bias and converter). XC3 is now split between the rails (2.75 pF
+  to VSS, 2.25 pF to VDD), so the supply ramp leaves VG3 within 0.1 V of its final value, and in
+  the same transient VG3 came within 10 mV of its 40 us value by 20 us at ss_cold. The record is now 40 us (high tone from 26 us to 30 us, low
+  tone from 36 us to 40 us).
+- The HD3 bench's 0.5 ns step gave the same figures as a 2 ns step within 0.02 dB at tt
+  (-43.49 against -43.50 dBc, -19.12 against -19.14 dBc, scratch run of the same deck), in 69 s
+  against about 400 s, so it now runs at 2 ns.
+- The linearity bench spends about 7 s on each of its 36 operating points (2027 Newton
+  iterations, because the plain iteration never converges from zero and dynamic gmin stepping
+  takes the rest). Fewer points were tried on stored records and read the error 0.05 dB to
+  0.25 dB lower, because the central 40 dB window then starts and ends at other points, so the
+  36 points stay. A solver setting that tried source stepping first (gminsteps=5) halved the
+  time but failed the operating point at ss_cold, so it was dropped.
 
 Generator at the corners and crossings
 --------------------------------------

@@ -113,15 +113,134 @@ Changes made during the first transistor cut
 - **Offset loop.** The correction pair's tails are 3 x IOL (15 uA each) to hold the range at
   ss_cold, so the block draws about 35 uA.
 
+Review of the first transistor cut
+----------------------------------
+
+The landed first cut was read as at a design review (every netlist, every bench, the
+measurement code and the stored runs of a whole ``signoff run`` on a clean clone), and the
+gain, ATP and chain benches were run again at corners outside the locked four. The table keeps
+each finding with its fix and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - serious
+     - ``signoff run`` on a clean clone ended SIGNOFF FAIL after 1913 s, because all four chain
+       runs hit their 20 minute limit. Power took 17 minutes and HD3 9 minutes.
+     - Chain record of 34 us (40 us since the start-up fix) with a 5 ns step and the default reltol (tone gains within
+       0.012 dB of the tight settings at tt). Power and HD3 with the ADC switch held in track.
+     - every bench in the CI run within a third of its minutes; whole-run time in the README
+   * - N2
+     - serious
+     - ss MOS, 1.32 V, -40 C, wcs passives: the operating point failed and became a transient
+       one at a false state (gain -185 dB). From a supply ramp, stage 1's input device had
+       58 mV of VDS.
+     - Not tied to one change. After the IN, generator and divider changes of this work the
+       operating point solves at this crossing (``make crossings``, schematic, 2026-12-23):
+       gain -35.2 dB at VCTRL 0.2 V and 41.5 dB at 0.9 V, stage t - source 0.211 V. What made the
+       earlier false state was not isolated. ATP there still misses (1.65 dB, last CI run).
+     - rows gain_low_crossing, gain_high_crossing and atp_crossing at ss_cold_hv
+       (``signoff/serlin_crossings.toml``); every AC, noise and block bench fails on a
+       transient operating point
+   * - N3
+     - serious
+     - ff MOS, 1.32 V, 85 C, wcs passives: gain at VCTRL 0.9 V of 26.9 dB against 27 dB,
+       because the law's slope and VMID follow rppd.
+     - IN raised to 0.3 IT and k to 1.14 per volt, so the clamp lies inside 0.9 V at every
+       corner and crossing. The generator's supply sensitivity (11.5 dB at 0.9 V from 1.08 V
+       to 1.32 V) removed by cascoded unit copies.
+     - rows gain_low_crossing and gain_high_crossing at ff_hot_wcs; ``make crossings``
+   * - N4
+     - serious
+     - The converter's gap moved at f = 0.06 by -0.3 dB (ss_cold) and +0.5 dB (ff_hot), an
+       additive error of 0.2 % to 0.4 % of IT, which the ATP ratio cannot remove. Amplifier
+       1's PMOS mirror drains differed by up to 0.2 V.
+     - Not mended. A two-stage amplifier 1 cut the systematic offset to 17 uV to 30 uV at tt and
+       flattened the gap over f at ss_cold, but left the hot corners as they were and cost the
+       top of the law, so it was reverted (design notes, converter attempt 5). A probe of the
+       landed amplifier alone (bench converter_amplifier) gives 0.254 % of IT at f = 0.06 at
+       ss_cold, which explains that corner, and -0.116 % at ff_hot, whose gap error has the
+       other sign and lies elsewhere.
+     - row amplifier_offset (amplifier 1 alone at each corner), open with rows replica_gap and
+       atp in ``signoff/pending``
+   * - N5
+     - serious
+     - At ff_hot the gain was flat from VCTRL 0.9 V to 1.2 V while ATP rose 0.72 dB: replica A
+       ran out of VDS and the servo lifted VCP to 1.28 V.
+     - Not mended. Replica A's headroom at f = 0.97 is unchanged; with the higher-gain
+       amplifier of attempt 5 the operating point failed there at ss_hot and ff_hot.
+     - open: ``serlin:spec:clamp_tracking`` in ``signoff/pending``; converter_gap at f = 0.97
+   * - N6
+     - moderate
+     - The replica difference weighted a steering pair's VT offset by about 2 and divided the
+       DC pairs', loads' and tails' errors by e f: about 0.8 dB sigma a stage at f = 0.06,
+       common to the three stages (atp_mismatch worst 3.0 dB).
+     - Not mended: the replicas are as in the first cut. The mismatch budget is in the design
+       notes.
+     - open: ``serlin:spec:atp_mismatch`` in ``signoff/pending``
+   * - N7
+     - moderate
+     - The ATP copy path ran from weak into strong inversion over the range, so its VT
+       offsets did not cancel in the ATP ratio (about 0.2 dB sigma).
+     - Test-mux copy 32u/8u at the same density (copy spread over 10 seeds from 0.24 dB to
+       0.065 dB sigma). Divider output as a weak-inversion splitter (copy spread sigma
+       0.014 dB). The converter's ISTEER input mirrors are unchanged.
+     - row copy_ratio (``signoff/divider.toml``); test_mux_open.copy_spread_db; row
+       atp_mismatch
+   * - N8
+     - moderate
+     - The stability bench dropped a loop whose gain never reached 1, and did not report the
+       generator's positive overdrive loop.
+     - Each loop carries its sign and the low-frequency gain it must have, every loop's gain is
+       printed, and the overdrive loop's margin to 1 is printed. A loop that returns to unity
+       after its crossing fails. The control buffer is probed at its n/p handover too.
+     - row stability; pytest of the loop judgement
+   * - N9
+     - moderate
+     - The ADC clock is four times the IF, so its sampling image falls in the HD3 bin, and the
+       output amplitude was not held at 400 mVpp.
+     - The HD3 bench holds the switch in track. Holding the amplitude and printing the
+       clocked image as its own figure come with the datasheet.
+     - stretch rows hd3_high_gain and hd3_low_gain; the amplitude and image are open items
+   * - N10
+     - moderate
+     - Start-up was shown only from a 1 us ramp with IREF rising with VDD, and a 40 us tail read
+       as settled at 21 us.
+     - Bench control_startup from a 1 ms ramp, from IREF 30 us after VDD and from 100 us at
+       0.6 V. The start-up figure refuses a final window that still drifts.
+     - row control_startup at every corner; row startup; pytest with a 40 us tail
+   * - N11
+     - moderate
+     - The noise row is .noise with the ADC switch held on, an estimate for a sampled output
+       that nothing called one.
+     - Stated with the datasheet, with the folded estimate beside it.
+     - open item ``noise_folded``
+   * - N12
+     - minor
+     - The generator's square-law devices are NMOS, but Vov0, d and VMID pass through PMOS
+       mirrors, so "n/p mismatch cannot bend the law" is not what the circuit shows.
+     - The design notes say what holds: PMOS mismatch shifts or tilts the law through x and
+       never bends it, and shift and tilt cancel in the ATP prediction.
+     - design notes, generator section
+
 Open from review
 ----------------
 
+- The converter's corner gap (N4), the top of the law (N5) and the converter's mismatch (N6) are
+  open; rows replica_gap, atp, clamp_tracking and atp_mismatch stand in ``signoff/pending`` with
+  their figures. No change to the converter's architecture landed (two attempts were reverted,
+  design notes), so no review of such a change was run.
 - S1 is fixed in the design, and the gain and linearity rows hold over 10 fixed seeds, but the
   converter's own mismatch at small f is still 0.89 dB sigma a stage at f = 0.06 (replica loads,
   replica pairs, amplifier 1 and the DC-pair tails). Three stages share it and ATP does not see
-  it, so row atp_mismatch misses and stands in the open items.
+  it, so row atp_mismatch misses.
 - The divider's mismatch moved the law by 5.1 dB sigma before its translinear pair was enlarged
   (0.87 dB now); the generator adds 1.7 dB, which shifts the law along VCTRL and cancels in the
   ATP prediction.
-- The corners and crossings are not closed; the converter's headroom at ss_cold and ff_hot is
-  the known weak point (rows replica_gap, atp and clamp_tracking).

@@ -323,3 +323,48 @@ def test_read_scenarios_refuses_missing_and_garbled(tmp_path):
     path.write_text("ref 1e-4 5e-6 2e-6\nslow 1.01e-4 5e-6 -2e-6\nlate 1e-4 4.85e-6 2e-6\ndwell 1e-4 5e-6 2e-6\n")
     with pytest.raises(MeasureError):
         measure.read_scenarios(str(path), measure.STARTUP_SCENARIOS, 3)
+
+
+# CONVERTER AMPLIFIER OFFSET
+
+def amplifier_rows(offsets, gain=2e-4, step=0.5e-3):
+    """Rows of a linear amplifier i = gain (vd - offset) at each fraction, signal 0.23 V times f."""
+    rows = []
+    for fraction, offset in zip((0.06, 0.2, 0.5, 0.9), offsets):
+        rows.append([fraction, 0.23 * fraction, -gain * offset, gain * (step - offset)])
+    return rows
+
+
+def test_amplifier_offsets_known_answer():
+    figures = measure.amplifier_offsets(amplifier_rows([0.3e-3, -0.1e-3, 0.2e-3, 0.4e-3]))
+    assert figures["offset_mv_0p06"] == pytest.approx(0.3, rel=1e-9)
+    assert figures["offset_mv_0p2"] == pytest.approx(-0.1, rel=1e-9)
+    assert figures["offset_pct_0p06"] == pytest.approx(100 * 0.3e-3 / 0.23, rel=1e-9)
+    assert figures["offset_pct_0p9"] == pytest.approx(100 * 0.4e-3 / 0.23, rel=1e-9)
+    assert figures["offset_pct"] == pytest.approx(100 * 0.3e-3 / 0.23, rel=1e-9)
+
+
+def test_amplifier_offsets_sign_and_order():
+    rows = amplifier_rows([-0.3e-3, 0.5e-3, 0.5e-3, 0.5e-3], gain=-3e-4)
+    figures = measure.amplifier_offsets(rows[::-1])
+    assert figures["offset_mv_0p06"] == pytest.approx(-0.3, rel=1e-9)
+    assert figures["offset_pct_0p06"] < 0
+    assert figures["offset_pct"] == pytest.approx(100 * 0.3e-3 / 0.23, rel=1e-9)
+
+
+def test_amplifier_offsets_refuse_bad_input(tmp_path):
+    rows = amplifier_rows([0.1e-3] * 4)
+    with pytest.raises(MeasureError):
+        measure.amplifier_offsets(rows[:3])
+    flat = [list(row) for row in rows]
+    flat[1][3] = flat[1][2]
+    with pytest.raises(MeasureError):
+        measure.amplifier_offsets(flat)
+    negative = [list(row) for row in rows]
+    negative[0][1] = -0.01
+    with pytest.raises(MeasureError):
+        measure.amplifier_offsets(negative)
+    garbled = tmp_path / "amplifier.dat"
+    garbled.write_text("0.06 0.0138 -6e-8\n")
+    with pytest.raises(MeasureError):
+        measure.read_rows(str(garbled), 4)
