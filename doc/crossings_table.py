@@ -48,7 +48,7 @@ def read_runs(folder, bench):
             for text in (run / log).read_text(errors="replace").splitlines():
                 found = FIGURE_LINE.match(text.strip())
                 if found:
-                    figures[found.group(1)] = found.group(2)
+                    figures[found.group(1)] = f"{float(found.group(2)):.4g}"
         runs[corner] = figures
     return runs
 

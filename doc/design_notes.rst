@@ -197,6 +197,38 @@ amplifier_offset stay listed with their figures.
   unsolved at ss_cold (gmin and source stepping failed at f = 0.06); with the resistor on the
   output side of the capacitor the same circuit solved at once.
 
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench and the whole-chain gain, ATP, band and noise
+benches at the five crossings (ss MOS at -40 C and 1.32 V with wcs passives, ff MOS at 85 C and
+1.08 V with bcs passives, ss MOS with bcs passives at -40 C and 85 C, ff MOS at 1.32 V with wcs
+passives), on commit a29e228 in a clean clone (2026-12-23, 761 s of wall time). Every figure is
+in ``doc/crossings.rst``, which ``doc/crossings_table.py`` writes from that run; the control core is
+extracted in the whole-chain benches, and the other blocks are schematics.
+
+- Met at every crossing: gain_low (worst -24.38 dB at ff_hot_lv), gain_high (worst 36.09 dB),
+  passband_low (worst 73.4 kHz), passband_high (worst 37.1 MHz), noise (worst 7.40 nV/rtHz),
+  steer_fraction_high, correction_range (worst 61.6 mV), test_open, adc_switch and
+  control_startup. The generator law error stays within 0.136 dB to 0.198 dB.
+- The operating point solves at ss_cold_hv, where the first cut fell to a false state, and stage
+  1's t - source is 0.211 V there.
+- Missed, as at the locked corners: atp (1.65 dB at ss_cold_hv, 1.37 dB at ff_hot_lv and 1.11 dB
+  at ss_cold_bcs), clamp_tracking (worst 3.02 dB at ff_hot_wcs), replica_gap (0.53 dB to 1.31 dB)
+  and amplifier_offset (worst 0.304 % of IT at ss_cold_bcs). ss_cold_hv and ff_hot_wcs are rows
+  of ``signoff/serlin_crossings.toml``; the others are listed with row atp_crossing in
+  ``signoff/pending``.
+
+Offset over mismatch at the other corners
+-----------------------------------------
+
+The offset row's 30 seeds were run once at ff_hot and ss_cold as well (``signoff sim
+signoff/serlin.toml offset --corner ff_hot,ss_cold --samples 30``, a29e228, 2026-12-23). The
+output offset spread from -4.3 mV to 10.6 mV (sigma 3.91 mV) at ff_hot and from -7.0 mV to
+6.4 mV (sigma 4.23 mV) at ss_cold, and mean +- 3 sigma stays within -12.1 mV to 13.3 mV against
++-25 mV. The fall of the offset loop's gain at ff_hot (64 dB to 45 dB at 0.9 V) was not
+investigated further.
+
 Mismatch budget of the ATP prediction
 -------------------------------------
 
@@ -336,6 +368,12 @@ the schematic, run with ``signoff sim`` one bench at a time unless a note says o
   0.25 dB lower, because the central 40 dB window then starts and ends at other points, so the
   36 points stay. A solver setting that tried source stepping first (gminsteps=5) halved the
   time but failed the operating point at ss_cold, so it was dropped.
+- In the CI run of a29e228 the whole run took 2594 s of wall time and 288 CPU-minutes, against
+  25 minutes and 100 CPU-minutes. The chain took 876 s to 918 s a corner and linearity up to
+  772 s a run, with every run sharing the machine. The chain took 165 s at tt alone before the
+  generator and divider were simulated from their extracted netlists (the generator's alone holds
+  1840 capacitors); the share of the extraction in the slowdown was not measured. The targets
+  stay open.
 
 Generator at the corners and crossings
 --------------------------------------

@@ -143,7 +143,7 @@ each finding with its fix and the row or run that covers it.
        one at a false state (gain -185 dB). From a supply ramp, stage 1's input device had
        58 mV of VDS.
      - Not tied to one change. After the IN, generator and divider changes of this work the
-       operating point solves at this crossing (``make crossings``, schematic, 2026-12-23):
+       operating point solves at this crossing (``make crossings`` on a29e228, 2026-12-23):
        gain -35.2 dB at VCTRL 0.2 V and 41.5 dB at 0.9 V, stage t - source 0.211 V. What made the
        earlier false state was not isolated. ATP there still misses (1.65 dB, last CI run).
      - rows gain_low_crossing, gain_high_crossing and atp_crossing at ss_cold_hv

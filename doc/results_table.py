@@ -1,6 +1,8 @@
 import csv
+import glob
 import json
 import os
+import re
 import sys
 import tomllib
 
@@ -16,6 +18,16 @@ def limit_text(row):
     return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
+def drawn_core(spec_folder, figure):
+    """Whether the bench behind a figure simulated the generator and divider from their layouts."""
+    bench = figure.split(".")[0]
+    for path in sorted(glob.glob(os.path.join(spec_folder, bench, "*", "cells.spice")))[:1]:
+        text = open(path).read()
+        return all(re.search(rf"^\.subckt {cell} (.(?!^\.ends))*pre_layout=0", text, re.S | re.M)
+                   for cell in ("generator", "divider"))
+    return False
+
+
 def main(values_path, label):
     with open("signoff/serlin.limits.toml", "rb") as handle:
         locked = tomllib.load(handle)["spec"]
@@ -26,16 +38,17 @@ def main(values_path, label):
     with open("signoff/pending") as handle:
         listed = {line.split()[0] for line in handle if line.strip() and not line.startswith("#")}
     for name, status in verdicts.items():
-        if status == "fail" and f"serlin:spec:{name}" in listed:
-            verdicts[name] = "fail, listed as open"
+        if status in ("fail", "error") and f"serlin:spec:{name}" in listed:
+            verdicts[name] = f"{'fail' if status == 'fail' else 'no value'}, listed as open"
     found = {}
     with open(values_path) as handle:
         for record in csv.DictReader(handle):
             found.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["netlist"]))
     print(f"Figures from {label}. The source column gives the netlist that signoff simulated for the row:")
-    print("schematic (every block as transistors with kit junction areas and estimated wire loads) or")
-    print("extracted (the generator and divider from their layouts, C-only, with the other blocks as")
-    print("schematics). Sampled rows are at tt, over fixed-seed mismatch.")
+    print("schematic (every block as transistors with kit junction areas and estimated wire loads),")
+    print("schematic with the control core extracted (the generator and divider from their layouts,")
+    print("C-only, the other blocks as schematics), or configured (a bench's own netlist). Sampled rows")
+    print("are at tt, over fixed-seed mismatch.")
     print()
     print("| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Source | signoff |")
     print("|---|---|---|---|---|---|---|---|---|")
@@ -55,6 +68,8 @@ def main(values_path, label):
             cells = [f"{by_corner[corner]:.4g}" if corner in by_corner else "" for corner in CORNERS]
         sources = sorted({netlist for _, _, netlist in values or []})
         source = ", ".join(sources) if sources else ""
+        if source == "schematic" and drawn_core(os.path.dirname(values_path), row.get("figure", "")):
+            source = "schematic, control core extracted"
         print(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) +
               f" | {source} | {'stretch, printed' if row.get('stretch') else verdicts.get(row['name'], 'not run')} |")
 
