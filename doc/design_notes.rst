@@ -508,7 +508,7 @@ and pass DRC, LVS and C-only extraction in ``signoff run signoff/generator.toml`
   schematic's 10 um fingers (narrow-width effect), so every device keeps its schematic finger
   width.
 - The divider's 20 um MIM left its top plate open, because the PCell draws TopMetal1 0.55 um
-  inside the MIM and the lead started at its edge. The lead now overlaps the plate.
+  inside the MIM and the TopMetal1 wire started at its edge. The wire now overlaps the plate.
 - Dummies are separate one-finger devices at the row ends with every terminal on the rail. In
   the same diffusion their gates would hang 80 um2 of gate on GATE1, COMMON and SPLIT.
 - The stability bench cut its loops by device name, which an extracted netlist does not keep.
