@@ -67,8 +67,9 @@ The misses are listed with their figures in `signoff/pending`, which CI prints. 
 gap between the stages' gain fraction and ISTEER/IT moves at ss_cold (amplifier 1's offset) and at
 the hot corners (an additive error not yet found), which moves the ATP prediction at ss_cold and
 ff_hot, and its mismatch at small f is common to the three stages, which ATP does not see. The
-gain law and the ATP prediction error at every corner are plotted in `doc/gain_law.png`, which
-`make plots LABEL="..."` regenerates with `doc/plot_gain_law.py` from the last whole run.
+gain law and the ATP prediction error at every corner, from the same CI run, are plotted in
+`doc/gain_law.png`, which `make plots LABEL="..."` regenerates with `doc/plot_gain_law.py` from
+the last whole run.
 
 The blocks' shortest benches and the whole-chain gain, ATP, band and noise rows were also run at
 the crossings of the specification's ranges (`make crossings`); the figures are in
@@ -93,8 +94,7 @@ with 8 cores, 2026-12-23) ended green: SIGNOFF PASS for the generator and the di
 SIGNOFF OPEN for `serlin` and `serlin_crossings`, whose misses are all in `signoff/pending`. It took
 2594 s of wall time and 17269 s of CPU time (288 CPU-minutes), against the targets of 25 minutes
 of wall time and about 100 CPU-minutes, so the targets stay open (`ci_time` in
-`signoff/pending`). The whole-chain benches take most of it, now that the control core is
-simulated from its extracted netlists. Summed wall time of each bench's runs in that CI run, with
+`signoff/pending`). The whole-chain benches take most of it. Summed wall time of each bench's runs in that CI run, with
 the machine shared by every run at once:
 
 | Bench | Runs | Sum of run times (s) | Longest run (s) |
