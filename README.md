@@ -106,6 +106,10 @@ the machine shared by every run at once:
 | hd3 | 4 | 571 | 179 |
 | gain | 14 | 551 | 78 |
 
+A second CI run, of commit 74eefb0 (documents and open-item texts changed since a29e228), ended
+the same way with the same figures in 2422 s of wall time and 16139 s of CPU time (269
+CPU-minutes).
+
 Run one at a time at tt with eight benches side by side (`signoff sim signoff/serlin.toml BENCH
 --corner tt`), linearity took 421 s, stability 483 s and atp 164 s of CPU.
 
