@@ -95,7 +95,7 @@ XPOMID FMIDP SOURCEMID VDD VDD sg13_lv_pmos w=4u l=2u ng=1             $ matches
 XPOCMID FMID PCAS FMIDP VDD sg13_lv_pmos w=4u l=1u ng=1                $ matches XPOCCTRL
 XNDMID SINKMID SINKMID VSS VSS sg13_lv_nmos w=2u l=2u ng=1             $ matches XNDCTRL
 XNOMID FMID SINKMID VSS VSS sg13_lv_nmos w=2u l=2u ng=1                $ matches XNOCTRL
-XPSMID SMID PBIAS VDD VDD sg13_lv_pmos w=60u l=12u ng=6       $ 3.3 uA standing current, matches XPR2
+XPSMID SMID PBIAS VDD VDD sg13_lv_pmos w=100u l=12u ng=10     $ 5.5 uA, keeps 3.4 uA in the shunt at 0.2 V for loop gain, matches XPSCTRL
 XSMID DMID FMID VSS VSS sg13_lv_nmos w=16u l=4u ng=4          $ shunt, 64 um2 for the copy match
 XKMID SMID CB DMID VSS sg13_lv_nmos w=80u l=4u ng=8           $ shunt cascode, matches XCAS2
 XCMID FMID ZMID cap_cmim w=36u l=36u                          $ matches XCCTRL
@@ -107,7 +107,7 @@ XRV SCTRL SMID VSS rppd w=1u l=700u                           $ 182 kOhm sets k 
 * GATE NETWORK
 * RG1 and RG2 carry one current in series, copied from the reference shunt alone. The
 * control shunt is not copied, because its standing source runs out of VSD near VDD.
-XPR2 G2 PBIAS VDD VDD sg13_lv_pmos w=60u l=12u ng=6           $ returns the standing current, matches XPSMID
+XPR2 G2 PBIAS VDD VDD sg13_lv_pmos w=100u l=12u ng=10         $ returns the standing current, matches XPSMID
 XCOPY2 CASC2 FMID VSS VSS sg13_lv_nmos w=16u l=4u ng=4        $ copy of XSMID
 XCAS2 G2 KG2 CASC2 VSS sg13_lv_nmos w=80u l=4u ng=8           $ matches XKMID
 XRG1 G1 GCM VSS rppd w=1u l=228u                              $ equals ROV

@@ -81,7 +81,7 @@ Control core
   larger; the divider's own sigma is 0.87 dB. Pair A at 80u/1u left GATE near 0.1 V and COMMON
   near 0.05 V, so the common-node sink had no headroom; a lifting diode fixed it. Pair A at 40u/2u
   or 10u/8u failed at ff_hot, where
-  its VGS fell below 4 kT/q or it left weak inversion. The generator adds 1.7 dB sigma, which
+  its VGS fell below 4 kT/q or it left weak inversion. The generator adds 2.0 dB sigma, which
   moves the law along VCTRL but not the ATP reading against gain.
 - At ss_cold the divider could rest at zero current at power-up, because the cascode bias took
   its current from a branch that needs that bias. It now comes from the PMOS cascode branch.
@@ -250,8 +250,9 @@ Divider splitter copy          weak-inversion          copy spread sigma 0.022 d
 (ICOPY against ISTEER)         splitter, 3 VT offsets  (divider_ratio, extracted divider)
 Divider ratio                  moves ISTEER, cancels   centre error sigma 1.16 dB (extracted); not in
                                                        the ATP error
-Generator                      moves ISTEER, cancels   1.7 dB sigma of law shift (earlier run); not in
-                                                       the ATP error
+Generator                      moves ISTEER, cancels   2.0 dB sigma of law shift at VCTRL 0.55 V
+                                                       (generator_law, 2026-12-24); not in the ATP
+                                                       error
 =============================  ======================  ==============================================
 
 The converter's share, about three times its gap difference between f = 0.06 and f = 0.9, leads
@@ -393,6 +394,12 @@ otherwise. The crossings are run with ``signoff/crossings/crossings.toml``.
 - With the control shunt's standing source at 3.3 uA, only 1 uA was left in the shunt at
   VCTRL 0.9 V at ff_hot, and the control buffer's loop gain fell to 31. XPSCTRL is now
   100u/12u (5.5 uA), and the loop gain is 178 or more.
+- The reference shunt had the same fault at the other end of the range. XRV takes about
+  1.9 uA from SMID at VCTRL 0.2 V, which left 1.4 uA of XPSMID's 3.3 uA in the shunt and FMID at
+  0.13 V at ff_hot. The reference buffer's loop gain fell to 41 there, and its phase margin was
+  42 deg at tt and 43 deg at ss_hot (stability bench, control core extracted). XPSMID and XPR2
+  are now 100u/12u (5.5 uA), as XPSCTRL, and the bench probes the reference buffer at 0.2 V,
+  0.55 V and 0.9 V.
 - With 42 kOhm Miller-zero resistors, gm1 RZ exceeded 1 where both input pairs conduct, so at
   ss_cold and VCTRL 0.40 V to 0.50 V the buffer's loop gain had a shelf of 1.1 to 1.2 from
   2 MHz to 16 MHz and crossed unity again at -18 to -23 degrees. The stability bench took only
@@ -411,27 +418,28 @@ otherwise. The crossings are run with ``signoff/crossings/crossings.toml``.
 Corner (schem.)   gen_db    gen_db    gen_db    error
                   0.2 V     0.55 V    0.9 V     (dB)
 ================ ========= ========= ========= ==========
-tt                -43.02    -0.06     43.01     0.058
-ss_cold           -45.24    -5.34     33.41     0.143
-ss_hot            -45.64    -6.69     31.27     0.129
-ff_hot            -39.62     6.28     53.91     0.135
-ss_cold_hv        -45.28    -5.39     33.27     0.157
-ff_hot_lv         -39.71     6.32     54.18     0.142
-ss_cold_bcs       -40.03     8.03     58.59     0.207
-ss_hot_bcs        -40.14     6.42     54.64     0.148
-ff_hot_wcs        -45.12    -6.70     30.92     0.123
+tt                -43.16    -0.18     42.83     0.053
+ss_cold           -45.18    -5.40     33.21     0.143
+ss_hot            -45.86    -6.88     31.03     0.136
+ff_hot            -39.97     6.19     53.82     0.127
+ss_cold_hv        -45.28    -5.45     33.12     0.159
+ff_hot_lv         -40.07     6.20     54.05     0.134
+ss_cold_bcs       -40.01     7.96     58.37     0.204
+ss_hot_bcs        -40.37     6.24     54.38     0.142
+ff_hot_wcs        -45.50    -6.81     30.82     0.157
 ================ ========= ========= ========= ==========
 
 A sweep of the generator alone from 0 V to VDD in 5 mV steps rose at every corner and
-crossing (scratch run). Above the clamp the law flattens only where the control buffer's output
-saturates, 20 mV to 140 mV below VDD, and I2 stays above 0.08 uA.
+crossing until it flattened (scratch run). Above the clamp the law flattens only where the control
+buffer's output saturates, 20 mV to 140 mV below VDD, where one step at ss_cold_hv fell by
+2e-5 dB, and I2 stays above 0.08 uA.
 
 What holds of the all-NMOS claim. The ratio I1/I2 is formed by the NMOS square-law devices
 alone, and a shift common to every PMOS cancels, because each PMOS only mirrors a PMOS diode.
 Mismatch between PMOS devices does enter, through x. XPVG0, XPINJ and the XPCORE/XPQUAD mirror
 set Vov0 and tilt the law about VMID (1 % on XPVG0 moves the slope by 1.2 %), while XPMID
-against XPBIAS and XPR2 against XPSMID shift it along VCTRL (0.6 dB to 0.7 dB at tt for 1 %).
-None of them bends it: the line error stayed at 0.055 dB to 0.068 dB against 0.058 dB in
+against XPBIAS shifts it along VCTRL by 0.6 dB at tt for 1 %, and XPR2 against XPSMID by 1.1 dB.
+None of them bends it: the line error stayed at 0.052 dB to 0.070 dB against 0.053 dB in
 scratch runs at tt that widened one device by 1 % at a time. Shift and tilt move gain and ATP
 alike, so they cancel in the ATP prediction.
 

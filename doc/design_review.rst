@@ -230,6 +230,25 @@ each finding with its fix and the row or run that covers it.
        never bends it, and shift and tilt cancel in the ATP prediction.
      - design notes, generator section
 
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - moderate
+     - XRV took 1.9 uA of the reference shunt's 3.3 uA at VCTRL 0.2 V, so the buffer's phase
+       margin fell under 45 deg.
+     - Standing sources at 5.5 uA.
+     - row stability at VCTRL 0.2, 0.55 and 0.9 V
+
 Open from review
 ----------------
 
@@ -242,5 +261,5 @@ Open from review
   replica pairs, amplifier 1 and the DC-pair tails). Three stages share it and ATP does not see
   it, so row atp_mismatch misses.
 - The divider's mismatch moved the law by 5.1 dB sigma before its translinear pair was enlarged
-  (0.87 dB now); the generator adds 1.7 dB, which shifts the law along VCTRL and cancels in the
+  (0.87 dB now); the generator adds 2.0 dB, which shifts the law along VCTRL and cancels in the
   ATP prediction.

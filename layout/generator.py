@@ -362,8 +362,8 @@ def draw(path):
     right.append(row)
 
     # STANDING SOURCES
-    # XPSMID (A) and XPR2 (B) must carry equal currents, so they are crossed over three rows.
-    for pattern in ("ABBA", "BAAB", "ABBA"):
+    # XPSMID (A) and XPR2 (B) must carry equal currents, so they are crossed over five rows.
+    for pattern in ("ABBA", "BAAB", "ABBA", "BAAB", "ABBA"):
         right.append([dummy(pm, 10, 12), crossed(pm, 10, 12, pattern, {"A": "SMID", "B": "G2"}, "VDD", "PBIAS"),
                       dummy(pm, 10, 12)])
     right += [[device(pm, 50, 12, "SCTRL", "PBIAS", "VDD", 5)]] * 2
