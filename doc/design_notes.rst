@@ -203,17 +203,18 @@ Crossings
 ``make crossings`` ran each block's shortest bench and the whole-chain gain, ATP, band and noise
 benches at the five crossings (ss MOS at -40 C and 1.32 V with wcs passives, ff MOS at 85 C and
 1.08 V with bcs passives, ss MOS with bcs passives at -40 C and 85 C, ff MOS at 1.32 V with wcs
-passives), on commit a29e228 in a clean clone (2026-12-23, 761 s of wall time). Every figure is
+passives), on commit 5d73ceb in a clean clone (2026-12-24, 558 s of wall time). It exited
+non-zero because converter_gap, converter_amplifier and atp miss their rows there. Every figure is
 in ``doc/crossings.rst``, which ``doc/crossings_table.py`` writes from that run; the control core is
 extracted in the whole-chain benches, and the other blocks are schematics.
 
-- Met at every crossing: gain_low (worst -24.38 dB at ff_hot_lv), gain_high (worst 36.09 dB),
-  passband_low (worst 73.4 kHz), passband_high (worst 37.1 MHz), noise (worst 7.40 nV/rtHz),
+- Met at every crossing: gain_low (worst -24.71 dB at ff_hot_lv), gain_high (worst 36.09 dB),
+  passband_low (worst 73.4 kHz), passband_high (worst 37.1 MHz), noise (worst 7.42 nV/rtHz),
   steer_fraction_high, correction_range (worst 61.6 mV), test_open, adc_switch and
-  control_startup. The generator law error stays within 0.136 dB to 0.198 dB.
+  control_startup. The generator law error stays within 0.126 dB to 0.194 dB.
 - The operating point solves at ss_cold_hv, where the first cut fell to a false state, and stage
   1's t - source is 0.211 V there.
-- Missed, as at the locked corners: atp (1.65 dB at ss_cold_hv, 1.37 dB at ff_hot_lv and 1.11 dB
+- Missed, as at the locked corners: atp (1.65 dB at ss_cold_hv, 1.38 dB at ff_hot_lv and 1.11 dB
   at ss_cold_bcs), clamp_tracking (worst 3.02 dB at ff_hot_wcs), replica_gap (0.53 dB to 1.31 dB)
   and amplifier_offset (worst 0.304 % of IT at ss_cold_bcs). ss_cold_hv and ff_hot_wcs are rows
   of ``signoff/serlin_crossings.toml``; the others are listed with row atp_crossing in
@@ -256,7 +257,7 @@ Generator                      moves ISTEER, cancels   2.0 dB sigma of law shift
 =============================  ======================  ==============================================
 
 The converter's share, about three times its gap difference between f = 0.06 and f = 0.9, leads
-by far, and matches the atp_mismatch row (worst 3.02 dB of 10 seeds in the last CI run). The
+by far, and matches the atp_mismatch row (worst 4.31 dB of 10 seeds in the CI run of 5d73ceb). The
 copies add under 0.05 dB sigma. Cutting the replica error needs the replica signal e f VRL raised
 at small f or the replica difference taken without the standing currents; within 3.2 mW neither
 has been built (three recorded converter attempts above), so the row stays listed.
@@ -399,7 +400,8 @@ otherwise. The crossings are run with ``signoff/crossings/crossings.toml``.
   0.13 V at ff_hot. The reference buffer's loop gain fell to 41 there, and its phase margin was
   42 deg at tt and 43 deg at ss_hot (stability bench, control core extracted). XPSMID and XPR2
   are now 100u/12u (5.5 uA), as XPSCTRL, and the bench probes the reference buffer at 0.2 V,
-  0.55 V and 0.9 V.
+  0.55 V and 0.9 V. Its loop gain is 208 or more and its phase margin 52 deg or more at the
+  four corners (CI run of 5d73ceb).
 - With 42 kOhm Miller-zero resistors, gm1 RZ exceeded 1 where both input pairs conduct, so at
   ss_cold and VCTRL 0.40 V to 0.50 V the buffer's loop gain had a shelf of 1.1 to 1.2 from
   2 MHz to 16 MHz and crossed unity again at -18 to -23 degrees. The stability bench took only

@@ -25,7 +25,7 @@ can predict the gain law from DC readings alone.
 
 ## Results
 
-Figures from the CI run of commit a29e228 (`.ci/run` on a clean clone with an empty HOME, 2026-12-23). The source column gives the netlist that signoff simulated for the row:
+Figures from the CI run of commit 5d73ceb (`.ci/run` on a clean clone with an empty HOME, 2026-12-24). The source column gives the netlist that signoff simulated for the row:
 schematic (every block as transistors with kit junction areas and estimated wire loads),
 schematic with the control core extracted (the generator and divider from their layouts,
 C-only, the other blocks as schematics), or configured (a bench's own netlist). Sampled rows
@@ -33,34 +33,34 @@ are at tt, over fixed-seed mismatch.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Source | signoff |
 |---|---|---|---|---|---|---|---|---|
-| gain_low | <= -21 | dB | -36 | -33.32 | -35.14 | -24.75 | schematic, control core extracted | pass |
-| gain_high | >= 27 | dB | 38.58 | 41.19 | 40.3 | 35.81 | schematic, control core extracted | pass |
-| linearity | <= 1 | dB | 0.2664 | 0.2036 | 0.2432 | 0.0259 | schematic, control core extracted | pass |
-| passband_low | <= 200 | kHz | 54.51 | 41.97 | 47.57 | 74.01 | schematic, control core extracted | pass |
+| gain_low | <= -21 | dB | -36.16 | -33.27 | -35.37 | -25.08 | schematic, control core extracted | pass |
+| gain_high | >= 27 | dB | 38.58 | 41.18 | 40.29 | 35.81 | schematic, control core extracted | pass |
+| linearity | <= 1 | dB | 0.2715 | 0.2029 | 0.25 | 0.0508 | schematic, control core extracted | pass |
+| passband_low | <= 200 | kHz | 54.5 | 41.96 | 47.56 | 74 | schematic, control core extracted | pass |
 | passband_high | >= 20 | MHz | 54.93 | 36.63 | 47.99 | 84.75 | schematic, control core extracted | pass |
-| noise | <= 15 | nV/rtHz | 6.315 | 6.021 | 6.795 | 6.423 | schematic, control core extracted | pass |
-| offset | >= -25 and <= 25 | mV | -8.85 to 11 (mean +- 3 sigma of 30) |  |  |  | schematic, control core extracted | pass |
-| atp | <= 0.75 | dB | 0.3023 | 1.187 | 0.4115 | 1.109 | schematic, control core extracted | fail, listed as open |
-| power | <= 3.2 | mW | 2.444 |  |  |  | schematic, control core extracted | pass |
-| linearity_typical | <= 0.4 (stretch) | dB | 0.2664 |  |  |  | schematic, control core extracted | stretch, printed |
+| noise | <= 15 | nV/rtHz | 6.315 | 6.022 | 6.796 | 6.424 | schematic, control core extracted | pass |
+| offset | >= -25 and <= 25 | mV | -8.79 to 11.3 (mean +- 3 sigma of 30) |  |  |  | schematic, control core extracted | pass |
+| atp | <= 0.75 | dB | 0.3054 | 1.184 | 0.4126 | 1.109 | schematic, control core extracted | fail, listed as open |
+| power | <= 3.2 | mW | 2.449 |  |  |  | schematic, control core extracted | pass |
+| linearity_typical | <= 0.4 (stretch) | dB | 0.2715 |  |  |  | schematic, control core extracted | stretch, printed |
 | hd3_high_gain | <= -40 (stretch) | dBc | -43.5 | -37.97 | -45.11 | -42.71 | schematic, control core extracted | stretch, printed |
-| hd3_low_gain | <= -40 (stretch) | dBc | -19.14 | -15.54 | -21.01 | -21.63 | schematic, control core extracted | stretch, printed |
-| function_typical | >= 48 | dB | 70.19 |  |  |  | schematic, control core extracted | pass |
-| function | >= 48 | dB | 70.19 | 69.17 | 72.3 | 90.58 | schematic, control core extracted | pass |
-| startup | <= 40 | us | 9.86 | 16.2 | 13.24 | 6.835 | schematic, control core extracted | pass |
-| stability | >= 45 | deg | 54.5 | 61.45 | 57.68 | 48.93 | schematic, control core extracted | pass |
+| hd3_low_gain | <= -40 (stretch) | dBc | -19.15 | -15.54 | -21.04 | -21.69 | schematic, control core extracted | stretch, printed |
+| function_typical | >= 48 | dB | 70.31 |  |  |  | schematic, control core extracted | pass |
+| function | >= 48 | dB | 70.31 | 69.1 | 72.37 | 90.92 | schematic, control core extracted | pass |
+| startup | <= 40 | us | 9.799 | 16.46 | 13.23 | 7.072 | schematic, control core extracted | pass |
+| stability | >= 45 | deg | 54.93 | 61.58 | 57.72 | 49.22 | schematic, control core extracted | pass |
 | model | <= 0.5 | dB | not measured |  |  |  |  | fail, listed as open |
-| clamp_tracking | <= 0.75 | dB | 0.3023 | 1.187 | 0.4115 | 1.109 | schematic, control core extracted | fail, listed as open |
+| clamp_tracking | <= 0.75 | dB | 0.3054 | 1.184 | 0.4126 | 1.109 | schematic, control core extracted | fail, listed as open |
 | replica_gap | <= 0.25 | dB | 0.07393 | 0.6336 | 0.4225 | 0.9124 | schematic | fail, listed as open |
 | amplifier_offset | <= 0.1 | % | 0.04572 | 0.2537 | 0.009548 | 0.1157 | schematic | fail, listed as open |
 | adc_switch | <= 1000 | Ohm | 95.85 | 139.2 | 275.9 | 67.46 | configured | pass |
 | correction_range | >= 40 | mV | 87.19 | 60.84 | 87.66 | 78.28 | schematic | pass |
-| steer_fraction_high | >= 0.5 |  | 0.8986 | 0.8907 | 0.8957 | 0.8957 | schematic, control core extracted | pass |
+| steer_fraction_high | >= 0.5 |  | 0.8985 | 0.8906 | 0.8955 | 0.8956 | schematic, control core extracted | pass |
 | test_open | <= 1 | mV | 0.0002794 | 3.304e-05 | 0.00138 | 0.004962 | schematic | pass |
-| gain_high_mismatch | >= 27 | dB | 37.7 to 38.9 (10 samples) |  |  |  | schematic, control core extracted | pass |
-| gain_low_mismatch | <= -21 | dB | -42.7 to -34.9 (10 samples) |  |  |  | schematic, control core extracted | pass |
-| atp_mismatch | <= 0.75 | dB | 1.29 to 4.19 (10 samples) |  |  |  | schematic, control core extracted | fail, listed as open |
-| linearity_mismatch | <= 1 | dB | 0.203 to 0.627 (10 samples) |  |  |  | schematic, control core extracted | pass |
+| gain_high_mismatch | >= 27 | dB | 38 to 38.9 (10 samples) |  |  |  | schematic, control core extracted | pass |
+| gain_low_mismatch | <= -21 | dB | -42.5 to -30.4 (10 samples) |  |  |  | schematic, control core extracted | pass |
+| atp_mismatch | <= 0.75 | dB | 0.845 to 4.31 (10 samples) |  |  |  | schematic, control core extracted | fail, listed as open |
+| linearity_mismatch | <= 1 | dB | 0.136 to 0.768 (10 samples) |  |  |  | schematic, control core extracted | pass |
 | control_startup | <= 3 | % | 0 | 0 | 0 | 0 | schematic, control core extracted | pass |
 
 The misses are listed with their figures in `signoff/pending`, which CI prints. The converter's
@@ -84,34 +84,27 @@ the kit's PCells and pass DRC, LVS and a C-only extraction in `signoff/generator
 
 | Block | Area (um2) | Picture |
 |---|---|---|
-| generator | 52401 | `doc/generator_layout.png` |
+| generator | 54481 | `doc/generator_layout.png` |
 | divider | 28730 | `doc/divider_layout.png` |
 
 ### Run time
 
-The CI run of commit a29e228 (`.ci/run` on a clean clone with an empty HOME, on this machine
-with 8 cores, 2026-12-23) ended green: SIGNOFF PASS for the generator and the divider and
+The CI run of commit 5d73ceb (`.ci/run` on a clean clone with an empty HOME, on this machine
+with 8 cores, 2026-12-24) ended green: SIGNOFF PASS for the generator and the divider and
 SIGNOFF OPEN for `serlin` and `serlin_crossings`, whose misses are all in `signoff/pending`. It took
-2594 s of wall time and 17269 s of CPU time (288 CPU-minutes), against the targets of 25 minutes
+2304 s of wall time and 15102 s of CPU time (252 CPU-minutes), against the targets of 25 minutes
 of wall time and about 100 CPU-minutes, so the targets stay open (`ci_time` in
-`signoff/pending`). The whole-chain benches take most of it. Summed wall time of each bench's runs in that CI run, with
-the machine shared by every run at once:
+`signoff/pending`). The whole-chain benches take most of it. Summed wall time of each bench's runs
+in that CI run, with the machine shared by every run at once:
 
 | Bench | Runs | Sum of run times (s) | Longest run (s) |
 |---|---|---|---|
-| linearity | 14 | 5703 | 772 |
-| chain | 4 | 3603 | 918 |
-| atp | 14 | 1878 | 252 |
-| offset | 30 | 1548 | 64 |
-| hd3 | 4 | 571 | 179 |
-| gain | 14 | 551 | 78 |
-
-A second CI run, of commit 74eefb0 (documents and open-item texts changed since a29e228), ended
-the same way with the same figures in 2422 s of wall time and 16139 s of CPU time (269
-CPU-minutes).
-
-Run one at a time at tt with eight benches side by side (`signoff sim signoff/serlin.toml BENCH
---corner tt`), linearity took 421 s, stability 483 s and atp 164 s of CPU.
+| linearity | 14 | 5311 | 587 |
+| chain | 4 | 2818 | 718 |
+| stability | 4 | 1830 | 755 |
+| atp | 14 | 1698 | 195 |
+| offset | 30 | 1256 | 51 |
+| hd3 | 4 | 449 | 133 |
 
 ## Tools
 
