@@ -106,6 +106,10 @@ in that CI run, with the machine shared by every run at once:
 | offset | 30 | 1256 | 51 |
 | hd3 | 4 | 449 | 133 |
 
+A second CI run, of commit 67098dc (documents and open-item texts changed since 5d73ceb), ended
+the same way with the same figures in 2490 s of wall time and 16770 s of CPU time (280
+CPU-minutes).
+
 ## Tools
 
 The project needs, on the machine:
