@@ -401,7 +401,10 @@ otherwise. The crossings are run with ``signoff/crossings/crossings.toml``.
   42 deg at tt and 43 deg at ss_hot (stability bench, control core extracted). XPSMID and XPR2
   are now 100u/12u (5.5 uA), as XPSCTRL, and the bench probes the reference buffer at 0.2 V,
   0.55 V and 0.9 V. Its loop gain is 208 or more and its phase margin 52 deg or more at the
-  four corners (CI run of 5d73ceb).
+  four corners (CI run of 5d73ceb). Run outside CI at ss_cold_hv, the 0.2 V deck found no
+  operating point (gmin and source stepping failed) and ngspice's transient operating point left
+  VCP at 0.57 V. The same netlist solved at once at 0.18 V to 0.25 V, and a 30 us transient from
+  that state returned VCP to 1.09 V, so the circuit does not rest in that state.
 - With 42 kOhm Miller-zero resistors, gm1 RZ exceeded 1 where both input pairs conduct, so at
   ss_cold and VCTRL 0.40 V to 0.50 V the buffer's loop gain had a shelf of 1.1 to 1.2 from
   2 MHz to 16 MHz and crossed unity again at -18 to -23 degrees. The stability bench took only
