@@ -305,7 +305,7 @@ STARTUP_LIMIT_S = 40e-6
 
 
 def chain_figures(timing, time, difference, common):
-    """Tone gains at VCTRL 0.9 V and 0.2 V, their span and the start-up time, from the chain record."""
+    """Tone gains at VCTRL 0.9 V and 0.2 V, their difference and the output DC settling time, from the chain record."""
     period = 1 / IF_HZ
     cycles_high = int((timing["high_to"] - timing["high_from"]) * IF_HZ + 1e-6)
     cycles_low = int((timing["low_to"] - timing["low_from"]) * IF_HZ + 1e-6)

@@ -3,7 +3,9 @@
 Serlin is a dB-linear IF variable-gain amplifier for a GPS L1 receiver, built from sg13_lv MOS,
 rhigh, rppd and cap_cmim devices of IHP SG13G2 at 1.2 V. It takes the mixer's 4.092 MHz
 differential IF through 1 kOhm and drives a 0.5 pF ADC sampling input. One control voltage,
-VCTRL from 0.2 V to 0.9 V, sets the gain in dB linearly over more than 48 dB. Three identical
+VCTRL from 0.2 V to 0.9 V, sets the gain in dB linearly over more than 48 dB. IREF is an input:
+10 uA sunk into the pin from an accurate current source. The law's position on VCTRL follows
+IREF, and every figure here is at 10 uA. Three identical
 current-steering stages share one control law, the Taylor ratio (1+x)^2/(1-x)^2 of VCTRL formed
 by NMOS square-law devices in the generator, and a gm-C loop holds the output offset. With TEST
 high, a test mux copies the steered control current into an on-chip resistor at ATP, so a tester
@@ -63,6 +65,12 @@ are at tt, over fixed-seed mismatch.
 | linearity_mismatch | <= 1 | dB | 0.136 to 0.768 (10 samples) |  |  |  | schematic, control core extracted | pass |
 | control_startup | <= 3 | % | 0 | 0 | 0 | 0 | schematic, control core extracted | pass |
 
+Rows function and function_typical read the 0.2 V tone 6 us after the VCTRL step (the chain
+bench steps VCTRL from 0.9 V to 0.2 V at 30 us and reads 36 us to 40 us), before the gain has
+settled, so they are not the gain span; the settled span is gain_high less gain_low. Row startup
+times the differential output's DC level and common mode, with VCTRL at 0.9 V; at ff_hot the
+gain settles later than that.
+
 The misses are listed with their figures in `signoff/pending`, which CI prints. The converter's
 gap between the stages' gain fraction and ISTEER/IT moves at ss_cold (amplifier 1's offset) and at
 the hot corners (an additive error not yet found), which moves the ATP prediction at ss_cold and
@@ -72,9 +80,13 @@ gain law and the ATP prediction error at every corner, from the same CI run, are
 the last whole run.
 
 The blocks' shortest benches and the whole-chain gain, ATP, band and noise rows were also run at
-the crossings of the specification's ranges (`make crossings`); the figures are in
+five crossings of the specification's ranges (`make crossings`): ss_cold_hv (ss, 1.32 V, -40 C,
+wcs passives), ff_hot_lv (ff, 1.08 V, 85 C, bcs), ss_cold_bcs (ss, 1.08 V, -40 C, bcs),
+ss_hot_bcs (ss, 1.08 V, 85 C, bcs) and ff_hot_wcs (ff, 1.32 V, 85 C, wcs). The figures are in
 `doc/crossings.rst` and the design notes. The gain, passband and noise rows hold at every
-crossing; ATP misses at ss_cold_hv, ff_hot_lv and ss_cold_bcs.
+crossing; ATP misses at ss_cold_hv, ff_hot_lv and ss_cold_bcs. ATP also fails at ff, 1.32 V and
+-40 C with bcs passives (fast and cold, not among the crossings run; seen in a one-off run, at
+VCTRL 0.2 V, as at ss_cold).
 
 ### Control-core layout
 
@@ -128,7 +140,7 @@ Each of these does its own set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make chain` | the main job: the whole chain from a supply ramp at the typical corner, printing its tone gains at VCTRL 0.9 V and 0.2 V, their span and the start-up time |
+| `make chain` | the main job: the whole chain from a supply ramp at the typical corner, printing its tone gains at VCTRL 0.9 V and 0.2 V (the 0.2 V tone read before the gain settles), their difference and the settling time of the output's DC level |
 | `make test` | the tests of the measurement code |
 | `make layout` | the generator and divider GDS from their scripts, in `build/gds` |
 | `make signoff` | `signoff run signoff/serlin.toml`, every row at every corner |
