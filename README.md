@@ -118,9 +118,9 @@ in that CI run, with the machine shared by every run at once:
 | offset | 30 | 1256 | 51 |
 | hd3 | 4 | 449 | 133 |
 
-A second CI run, of commit 67098dc (documents and open-item texts changed since 5d73ceb), ended
-the same way with the same figures in 2490 s of wall time and 16770 s of CPU time (280
-CPU-minutes).
+Later CI runs, with only documents and open-item texts changed since 5d73ceb, ended the same way
+with the same figures: commit 67098dc in 2490 s of wall time and 16770 s of CPU time (280
+CPU-minutes), commit 90ceeb3 in 2887 s and 19823 s (330 CPU-minutes).
 
 ## Tools
 
